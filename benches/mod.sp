@@ -1,94 +1,52 @@
 qmod whole modulator on transistors: -6 dBFS IF tone at 0.257169 fs, 8 warm-up and 256 recorded cycles
-* Figures: sign_db, amplitude_v, offset_mv (tools/spectrum.py, the tone fit of the 256-cycle record at
-* +0.007169 fs), power_mw (every supply and reference input, averaged over the record).
-* Bench conditions: architecture.md section 6.
+* Figures (locked rows function_tt, function, power; project row vg_cm):
+*   sign_db, amplitude_v, mirror_v, offset_mv, amplitude_dbfs: tools/spectrum.py (the bench's post), the
+*     tone fit of the 256-cycle record at +0.007169 fs;
+*   power_mw: every supply and reference input (VDD, VREFP, VREFN, VCM, IBIAS), averaged over the record;
+*   vg_shift_mv: the worst of the four integrators' virtual-ground common mode against vgcm over the last
+*     16 cycles (design-review case C1), with each integrator's shift printed beside it;
+*   w1i_pk_v, w1q_pk_v, w2i_pk_v, w2q_pk_v: the peak differential swing of each integrator output over the
+*     record, for headroom.
+* One simulation: the transient runs in the control block only (no dot analysis, no dot measure).
 
 * --- OPTIONS ----------------------------------------------------------------------------------------
-* Solver options come from the sign-off configuration (method=gear, reltol=1e-4).
+* Solver options come from the sign-off configuration (signoff/qmod.toml, [spice]).
 
-* --- PARAMETERS -------------------------------------------------------------------------------------
-.param T = 15.0916n
-.param fin = {0.257169 / T}
-.param amp = 0.2
+* --- PARAMETERS (the tone and the length; the rest is the shared fixture) ----------------------------
+.param fin = 0.257169
 .param ncyc = 264
-.param rec0 = {8 * T}
-.param rec1 = {ncyc * T}
+.include mod_fixture.inc
 
-* --- FORCE ------------------------------------------------------------------------------------------
-* Supply through 1 ohm; references and common mode through 10 ohm each.
-VDD vdd_s 0 {vdd}
-RVDD vdd_s vdd 1
-VREFP vrefp_s 0 {vcm + vref / 2}
-RVREFP vrefp_s vrefp 10
-VREFN vrefn_s 0 {vcm - vref / 2}
-RVREFN vrefn_s vrefn 10
-VCM vcm_s 0 {vcm}
-RVCM vcm_s vcm 10
-* 10 uA bias current from a source with 10 Mohm across it (Norton form: its power is V(ibias) x 10 uA).
-IIB 0 ibias 10u
-RIB ibias 0 10meg
-* The IF: -6 dBFS is 0.2 V on each side about vcm (0.4 V differential peak), through 500 ohm a side.
-VINP inp_s 0 SIN({vcm} {amp} {fin} 0 0 0)
-RINP inp_s inp 500
-VINN inn_s 0 SIN({vcm} {-amp} {fin} 0 0 0)
-RINN inn_s inn 500
-* Phases, 0 to vdd, 100 ps edges, through 50 ohm; 50% points: P1 0 to 7.0 ns, P1D to 7.2 ns,
-* P2 7.5 to 14.5 ns, P2D to 14.7 ns, PL 3.0 to 7.0 ns. P1 and P1D start high, so that at t = 0 the circuit
-* is in phase 1 and reset, and every switched-capacitor node has a DC path for the operating point.
-VP1 p1_s 0 PULSE({vdd} 0 6.95n 100p 100p {T - 7.05n} {T})
-RP1 p1_s p1 50
-VP1D p1d_s 0 PULSE({vdd} 0 7.15n 100p 100p {T - 7.25n} {T})
-RP1D p1d_s p1d 50
-VP2 p2_s 0 PULSE(0 {vdd} 7.45n 100p 100p 6.9n {T})
-RP2 p2_s p2 50
-VP2D p2d_s 0 PULSE(0 {vdd} 7.45n 100p 100p 7.1n {T})
-RP2D p2d_s p2d 50
-VPL pl_s 0 PULSE(0 {vdd} 2.95n 100p 100p 3.9n {T})
-RPL pl_s pl 50
-* RSTN low for the first 4 cycles, released 2 ns into phase 1 of cycle 4 (away from the clock edge).
-VRST rstn_s 0 PWL(0 0 {4 * T + 2n} 0 {4 * T + 2.1n} {vdd})
-RRST rstn_s rstn 50
-
-* --- DUT --------------------------------------------------------------------------------------------
-.include ../spice/qmod.spice
-XQ vdd 0 inp inn vrefp vrefn vcm ibias p1 p1d p2 p2d pl rstn di1 di0 dq1 dq0 qmod
-* Each output loaded with 20 fF.
-CDI1 di1 0 20f
-CDI0 di0 0 20f
-CDQ1 dq1 0 20f
-CDQ0 dq0 0 20f
-
-* --- PROBE ------------------------------------------------------------------------------------------
-.save v(di1) v(di0) v(dq1) v(dq0) v(xq.oip) v(xq.oin) v(xq.oqp) v(xq.oqn) v(xq.w2ip) v(xq.w2in)
-+ v(xq.w2qp) v(xq.w2qn) i(VDD) i(VREFP) i(VREFN) i(VCM) v(ibias)
-+ v(xq.vgip) v(xq.vgin) v(xq.vgqp) v(xq.vgqn) v(xq.vg2ip) v(xq.vg2in) v(xq.vg2qp) v(xq.vg2qn) v(xq.vgcm)
-.tran 1n {ncyc * T} 0 1n
-.meas tran ivdd AVG i(VDD) from={rec0} to={rec1}
-.meas tran ivrefp AVG i(VREFP) from={rec0} to={rec1}
-.meas tran ivrefn AVG i(VREFN) from={rec0} to={rec1}
-.meas tran ivcm AVG i(VCM) from={rec0} to={rec1}
-.meas tran vibias AVG v(ibias) from={rec0} to={rec1}
-.meas tran power_mw param='1e3 * (-vdd * ivdd - (vcm + vref / 2) * ivrefp - (vcm - vref / 2) * ivrefn - vcm * ivcm + vibias * 10u)'
-
-* The virtual grounds' common mode against vgcm over the last 16 cycles (design-review case C1: array B's and
-* the stage-2 DAC's code-free reset must not step it): the worst of the four integrators.
-* (bench-only probes: each B source gives one integrator's virtual-ground common mode on a node of its own,
-* loading nothing, so that .meas takes a saved vector)
-Bcmi1 cmi1 0 V = (v(xq.vgip) + v(xq.vgin)) / 2
-Bcmq1 cmq1 0 V = (v(xq.vgqp) + v(xq.vgqn)) / 2
-Bcmi2 cmi2 0 V = (v(xq.vg2ip) + v(xq.vg2in)) / 2
-Bcmq2 cmq2 0 V = (v(xq.vg2qp) + v(xq.vg2qn)) / 2
-.save v(cmi1) v(cmq1) v(cmi2) v(cmq2)
-.meas tran vgcm_avg AVG v(xq.vgcm) from={rec1 - 16 * T} to={rec1}
-.meas tran cm_i1 AVG v(cmi1) from={rec1 - 16 * T} to={rec1}
-.meas tran cm_q1 AVG v(cmq1) from={rec1 - 16 * T} to={rec1}
-.meas tran cm_i2 AVG v(cmi2) from={rec1 - 16 * T} to={rec1}
-.meas tran cm_q2 AVG v(cmq2) from={rec1 - 16 * T} to={rec1}
-.meas tran vg_shift_mv param='1e3 * max(max(abs(cm_i1 - vgcm_avg), abs(cm_q1 - vgcm_avg)), max(abs(cm_i2 - vgcm_avg), abs(cm_q2 - vgcm_avg)))'
-
+* --- CONTROL ----------------------------------------------------------------------------------------
 .control
-run
+tran 1n $&tstop 0 1n
+* power delivered by every supply and reference input, averaged over the record
+let pw = -(v(vdd_s) * i(vdd) + v(vrefp_s) * i(vrefp) + v(vrefn_s) * i(vrefn) + v(vcm_s) * i(vcm)) + v(ibias) * 10e-6
+meas tran power_w avg pw from=$&rec0 to=$&rec1
+let power_mw = 1e3 * power_w
+echo "power_mw = $&power_mw"
+* each integrator's virtual-ground common mode against vgcm, over the last 16 cycles
+let cm_i1 = 1e3 * ((v(xq.vgip) + v(xq.vgin)) / 2 - v(xq.vgcm))
+let cm_q1 = 1e3 * ((v(xq.vgqp) + v(xq.vgqn)) / 2 - v(xq.vgcm))
+let cm_i2 = 1e3 * ((v(xq.vg2ip) + v(xq.vg2in)) / 2 - v(xq.vgcm))
+let cm_q2 = 1e3 * ((v(xq.vg2qp) + v(xq.vg2qn)) / 2 - v(xq.vgcm))
+meas tran vg_i1_mv avg cm_i1 from=$&tail0 to=$&rec1
+meas tran vg_q1_mv avg cm_q1 from=$&tail0 to=$&rec1
+meas tran vg_i2_mv avg cm_i2 from=$&tail0 to=$&rec1
+meas tran vg_q2_mv avg cm_q2 from=$&tail0 to=$&rec1
+let vg_shift_mv = max(max(abs(vg_i1_mv), abs(vg_q1_mv)), max(abs(vg_i2_mv), abs(vg_q2_mv)))
+echo "vg_shift_mv = $&vg_shift_mv"
+* peak differential swing of each integrator output over the record
+let rec = time ge rec0
+let w1i_pk_v = vecmax(abs(v(xq.oip) - v(xq.oin)) * rec)
+let w1q_pk_v = vecmax(abs(v(xq.oqp) - v(xq.oqn)) * rec)
+let w2i_pk_v = vecmax(abs(v(xq.w2ip) - v(xq.w2in)) * rec)
+let w2q_pk_v = vecmax(abs(v(xq.w2qp) - v(xq.w2qn)) * rec)
+echo "w1i_pk_v = $&w1i_pk_v"
+echo "w1q_pk_v = $&w1q_pk_v"
+echo "w2i_pk_v = $&w2i_pk_v"
+echo "w2q_pk_v = $&w2q_pk_v"
+* the output bits for the post (tools/spectrum.py samples them once a cycle)
 wrdata mod_codes_wave.txt v(di1) v(di0) v(dq1) v(dq0)
-wrdata mod_states.txt v(xq.oip)-v(xq.oin) v(xq.oqp)-v(xq.oqn) v(xq.w2ip)-v(xq.w2in) v(xq.w2qp)-v(xq.w2qn)
 .endc
 .end

@@ -76,9 +76,9 @@ xcq0 vdd 0 w2p w2n tlo thi vgcm ph1 ph1b ph2 ph2b phl phlb tq0 tq0b comp
 xcq1 vdd 0 w2p w2n tmid tmid vgcm ph1 ph1b ph2 ph2b phl phlb tq1 tq1b comp
 xcq2 vdd 0 w2p w2n thi tlo vgcm ph1 ph1b ph2 ph2b phl phlb tq2 tq2b comp
 xseq vdd 0 ph1 rstn ti0 ti1 ti2 tq0 tq1 tq2
-+ st_aip st_ain st_aqp st_aqn st_bip st_bin st_bqp st_bqn ca0 ca1 ca2 cb0 cb1 cb2 di1 di0 dq1 dq0 qseq
++ s0 s1 s2 s3 ca0 ca1 ca2 cb0 cb1 cb2 di1 di0 dq1 dq0 qseq
 xdrv vdd 0 ph2 ph2b ph2d ph2db
-+ st_aip st_ain st_aqp st_aqn st_bip st_bin st_bqp st_bqn ca0 ca1 ca2 cb0 cb1 cb2
++ s0 s1 s2 s3 ca0 ca1 ca2 cb0 cb1 cb2
 + ti0 ti1 ti2 tq0 tq1 tq2
 + a_ip a_in a_qp a_qn b_ip b_in b_qp b_qn
 + a_hi0 a_hi1 a_hi2 a_hib0 a_hib1 a_hib2 a_lo0 a_lo1 a_lo2 a_lob0 a_lob1 a_lob2

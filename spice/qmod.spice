@@ -54,9 +54,9 @@ xcq2 VDD VSS w2qp w2qn thi_q tlo_q vgcm ph1 ph1b ph2 ph2b phl phlb tq2 tq2b comp
 
 * --- the quarter-rate sequencer and the switch drivers ---------------------------------------
 xseq VDD VSS ph1 RSTN ti0 ti1 ti2 tq0 tq1 tq2
-+ st_aip st_ain st_aqp st_aqn st_bip st_bin st_bqp st_bqn ca0 ca1 ca2 cb0 cb1 cb2 DI1 DI0 DQ1 DQ0 qseq
++ s0 s1 s2 s3 ca0 ca1 ca2 cb0 cb1 cb2 DI1 DI0 DQ1 DQ0 qseq
 xdrv VDD VSS ph2 ph2b ph2d ph2db
-+ st_aip st_ain st_aqp st_aqn st_bip st_bin st_bqp st_bqn ca0 ca1 ca2 cb0 cb1 cb2
++ s0 s1 s2 s3 ca0 ca1 ca2 cb0 cb1 cb2
 + ti0 ti1 ti2 tq0 tq1 tq2
 + a_ip a_in a_qp a_qn b_ip b_in b_qp b_qn
 + a_hi0 a_hi1 a_hi2 a_hib0 a_hib1 a_hib2 a_lo0 a_lo1 a_lo2 a_lob0 a_lob1 a_lob2

@@ -1,10 +1,12 @@
 * swdrv: switch drivers: gates the steering and reference selects with phase 2, break before make
 *
 * Ports (as the instance xdrv in qmod.spice): VDD VSS; ph2 ph2b ph2d ph2db, the phase-2 rails;
-* st_aip st_ain st_aqp st_aqn st_bip st_bin st_bqp st_bqn, qseq's steering one-hots; ca0..ca2 and
+* s0 s1 s2 s3, qseq's one-hot LO state (state 0: A to I straight and B to Q straight; 1: A to Q crossed,
+* B to I straight; 2: A to I crossed, B to Q crossed; 3: A to Q straight, B to I crossed); ca0..ca2 and
 * cb0..cb2, qseq's thermometer code bits for arrays A and B; ti0..ti2, tq0..tq2, the comparators'
 * bits for the stage-2 DACs of I and Q (no mixing). Outputs:
-*   a_ip a_in a_qp a_qn b_ip b_in b_qp b_qn = ph2 AND st_* (NMOS steering switches at ~0.3 V);
+*   a_ip a_in a_qp a_qn b_ip b_in b_qp b_qn = ph2 AND the state that steers that way (NMOS steering
+*   switches at ~0.3 V);
 *   per DAC unit k of a bit b: hi = ph2d AND b, hib = NOT hi, lo = ph2d AND NOT b, lob = NOT lo,
 *   for array A (a_*k from cak), array B (b_*k from cbk), the I stage-2 DAC (dihk dihbk dilk dilbk
 *   from tik) and the Q stage-2 DAC (dqhk dqhbk dqlk dqlbk from tqk).
@@ -51,22 +53,22 @@ XG2 VDD VSS selb sel sd_inv
 .ends sd_sel
 
 .subckt swdrv VDD VSS ph2 ph2b ph2d ph2db
-+ st_aip st_ain st_aqp st_aqn st_bip st_bin st_bqp st_bqn ca0 ca1 ca2 cb0 cb1 cb2
++ s0 s1 s2 s3 ca0 ca1 ca2 cb0 cb1 cb2
 + ti0 ti1 ti2 tq0 tq1 tq2
 + a_ip a_in a_qp a_qn b_ip b_in b_qp b_qn
 + a_hi0 a_hi1 a_hi2 a_hib0 a_hib1 a_hib2 a_lo0 a_lo1 a_lo2 a_lob0 a_lob1 a_lob2
 + b_hi0 b_hi1 b_hi2 b_hib0 b_hib1 b_hib2 b_lo0 b_lo1 b_lo2 b_lob0 b_lob1 b_lob2
 + dih0 dih1 dih2 dihb0 dihb1 dihb2 dil0 dil1 dil2 dilb0 dilb1 dilb2
 + dqh0 dqh1 dqh2 dqhb0 dqhb1 dqhb2 dql0 dql1 dql2 dqlb0 dqlb1 dqlb2
-* steering selects: ph2 AND st (ph2b is not needed: the steering switches are single NMOS)
-XSaip VDD VSS ph2 st_aip a_ip sd_sel
-XSain VDD VSS ph2 st_ain a_in sd_sel
-XSaqp VDD VSS ph2 st_aqp a_qp sd_sel
-XSaqn VDD VSS ph2 st_aqn a_qn sd_sel
-XSbip VDD VSS ph2 st_bip b_ip sd_sel
-XSbin VDD VSS ph2 st_bin b_in sd_sel
-XSbqp VDD VSS ph2 st_bqp b_qp sd_sel
-XSbqn VDD VSS ph2 st_bqn b_qn sd_sel
+* steering selects: ph2 AND the state (ph2b is not needed: the steering switches are single NMOS)
+XSaip VDD VSS ph2 s0 a_ip sd_sel
+XSain VDD VSS ph2 s2 a_in sd_sel
+XSaqp VDD VSS ph2 s3 a_qp sd_sel
+XSaqn VDD VSS ph2 s1 a_qn sd_sel
+XSbip VDD VSS ph2 s1 b_ip sd_sel
+XSbin VDD VSS ph2 s3 b_in sd_sel
+XSbqp VDD VSS ph2 s0 b_qp sd_sel
+XSbqn VDD VSS ph2 s2 b_qn sd_sel
 * array A reference gates, unit k from cak
 XA0 VDD VSS ph2d ph2db ca0 a_hi0 a_hib0 a_lo0 a_lob0 sd_unit
 XA1 VDD VSS ph2d ph2db ca1 a_hi1 a_hib1 a_lo1 a_lob1 sd_unit

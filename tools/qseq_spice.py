@@ -24,7 +24,7 @@ CELLS = KIT / "spice/sg13g2_stdcell.spice"
 
 # The order of the ports of qseq as instantiated in spice/qmod.spice (VDD and VSS first).
 PORTS = ["clk", "rst_n", "tI[0]", "tI[1]", "tI[2]", "tQ[0]", "tQ[1]", "tQ[2]",
-         "st_aip", "st_ain", "st_aqp", "st_aqn", "st_bip", "st_bin", "st_bqp", "st_bqn",
+         "s[0]", "s[1]", "s[2]", "s[3]",
          "ca[0]", "ca[1]", "ca[2]", "cb[0]", "cb[1]", "cb[2]", "di[1]", "di[0]", "dq[1]", "dq[0]"]
 
 YOSYS = f"""
