@@ -4,8 +4,8 @@
 // n mod 4; a decode of gates gives the one-hot state s, which the switch drivers gate with phase 2 onto
 // the steering switches of arrays A and B; a combinational code select picks, from the comparators'
 // thermometer bits, the code that each array's reference switches take in phase 2 (the upconversion
-// mixer: the I code with the sign of cos, or the Q code with the sign of -sin); output latches give the
-// binary codes.
+// mixer: the I code with the sign of cos, or the Q code with the sign of -sin); and it gives the binary
+// codes of the comparators' held decisions.
 //
 // Clocking: clk is phase 1 (high for the first 7 ns of each cycle). The counter advances on its rise, so
 // s, ca and cb settle early in phase 1 and are still when phase 2 gates them onto the switches. The
@@ -15,8 +15,9 @@
 // Why so few registers: this netlist runs on transistors in every whole-modulator simulation, where each
 // flip-flop is 32 PSP instances evaluated at every Newton iteration. The counter needs two flip-flops. The
 // steering needs none: the Gray count changes one bit a cycle, so a two-input decode of it does not
-// glitch, and phase 2 gates it anyway. The output codes are held by latches (20 transistors, not 32), open
-// while clk is low: each cycle's code passes at P1's fall and holds until the next P1's fall.
+// glitch, and phase 2 gates it anyway. The output codes need none either: each comparator's SR latch holds
+// its decision from one PL to the next, so di and dq change once a cycle, within about 1.5 ns of PL's
+// rise, and are still from then until the next PL (sample them at P1's rise).
 //
 //   n  g   s     A: code, goes to   B: code, goes to
 //   0  00  0001  +vI, I straight    +vQ, Q straight
@@ -34,7 +35,7 @@ module qseq (
     output logic [3:0] s,       // one-hot LO state: s[n] = 1 in state n (the steering of the table above)
     output logic [2:0] ca,      // array A's reference bits (1: p side to VREFP)
     output logic [2:0] cb,      // array B's reference bits
-    output logic [1:0] di,      // I code, offset binary (11 = +vref), valid from P1's fall to the next
+    output logic [1:0] di,      // I code, offset binary (11 = +vref), of the last decision
     output logic [1:0] dq       // Q code
 );
 
@@ -64,15 +65,7 @@ module qseq (
     to_binary = {t[1], t[2] | (t[0] & ~t[1])};
   endfunction
 
-  // Output latches, open while clk is low.
-  always_latch begin
-    if (!rst_n) begin
-      di = 2'b00;
-      dq = 2'b00;
-    end else if (!clk) begin
-      di = to_binary(tI);
-      dq = to_binary(tQ);
-    end
-  end
+  assign di = to_binary(tI);
+  assign dq = to_binary(tQ);
 
 endmodule

@@ -95,6 +95,54 @@ unless a note says otherwise.
   (a device evaluation that fails at one bias, most likely, since a smaller step never helps). Fix: gear
   integration with reltol = 1e-3 (the faster of the two that passed: 10 cycles at slow in 2 min 19 s against
   3 min 16 s with trtol = 1). Open: the cause; the run time (R10) is over the plan's 40 minutes a corner.
+- **Every whole-modulator run simulated twice** (design review F1). signoff runs a deck as `ngspice -b`, where
+  a `.control` block's `run` simulates and the dot `.tran` line is simulated again after the block; dot `.meas`
+  lines are then evaluated a second time, and a `param` measure prints 'failed'. Fix: the mod, mod_short and
+  settle decks have no dot analysis and no dot measure; the transient runs in the control block (its length
+  through `.csparam`, since a control block sees no `.param`) and every figure is taken there. A 14-cycle
+  check of the mod_short deck through `signoff sim` at tt showed one "Initial Transient Solution" and each
+  figure once. The common-mode measures now average `let` vectors, which needs no probe sources.
+- **The 264-cycle run does not fit 40 minutes a corner (open).** Scratch runs of the mod deck, 24 cycles at tt,
+  one thread, run directly in ngspice with `rusage all` while two to eight other runs shared the machine
+  (times move by up to 30% with that load; Newton iterations and time points do not): device evaluation
+  (the 'Transient load time') is 88 to 90% of every run, so the time is the number of PSP instances times
+  the Newton iterations. The first circuit: 1,310 PSP instances, 25,451 iterations (6,590 time points, 1,409 of
+  them rejected, about 210 accepted a cycle), 537 s with the sparse solver and 505 s with KLU. About 140 of the
+  210 points a cycle sit within 0.5 ns of the 14 breakpoints that the five bench phases' 100 ps edges set: at
+  each breakpoint ngspice restarts at first order with a tenth of the gap to the next one. Levers, each on the
+  same 24 cycles:
+  - fewer devices (the sequencer of two flip-flops, 1,022 instances): 25,510 iterations, 358 s, the same codes
+    and integrator states within 0.3 mV. Kept.
+  - KLU: the solve time halves (10.7 to 4.9 s of 537 s). Kept.
+  - reltol 2e-3: 19,461 iterations (-24%), but the codes changed from cycle 14 on and the integrator states by
+    up to 115 mV. Not kept.
+  - trtol 14 (twice the truncation-error allowance): 19,774 iterations (-22%) and the same codes over the
+    24 cycles on the first circuit, but on the new sequencer's netlist the codes changed from cycle 13, and the
+    264-cycle run at tt stopped in cycle 11 with 'timestep too small' (next note). Not kept.
+  - trtol 30, chgtol 1e-13, and trapezoidal integration (xmu 0.45): 'timestep too small' in cycles 0, 17 and
+    (in the review's runs) 247. Not kept.
+  - clock edges without breakpoints (the five phases as behavioural sources of tanh edges, the same 50% points
+    and 80 ps from 10 to 90%, through the same 50 ohm): 81 time points in the first cycle against 180, but
+    every such run stopped with 'timestep too small' within 2 to 18 cycles, with reltol 1e-4, trtol 3, itl4 40,
+    gmin 1e-10 with rshunt 1e9, abstol 1e-9, the sparse solver, or a largest step of 0.25 ns (which also took
+    13 Newton iterations a point). Not kept.
+  With 1,022 instances and about 1,060 iterations a cycle, the 264 cycles take about an hour a corner on this
+  machine. What would bring it within 40 minutes: a simulator that bypasses the evaluation of devices whose
+  terminal voltages have not moved (ngspice does this for its built-in models, not for OSDI ones such as the
+  kit's PSP), or one that restarts a failed Newton iteration from the last accepted solution (next note), which
+  would let the breakpoint-free edges or a looser truncation bound run.
+- **'Timestep too small' whenever a Newton iteration fails (open, the review's F4).** The failures of the
+  previous note share a pattern: a step that lands on a fast event (a comparator decision, a clock edge
+  without a breakpoint) fails to converge, and every shorter retry fails too, down to 1.25e-21 s, with vdd
+  named as the node in trouble; at a step of 1e-21 s the capacitances alone should pin every node. A run
+  saved just before one such failure (breakpoint-free edges, 14.06 ns) shows every node within the rails and
+  nothing moving; the resistor models then warn of voltages beyond their range. Read in ngspice's public
+  source (a newer version than this build's): the transient loop cuts the step by 8 after a failed Newton
+  iteration and sets the prediction mode, and the OSDI load routine evaluates its devices at the circuit's
+  last solution vector (`prev_solve`) whatever the mode. If that vector still holds the diverged iterate, a
+  retry fails at any step, which fits what was seen; it was not shown directly (no debug build), and the
+  built-in models' handling of that mode was not read. Fix: none in the circuit; gear with the default
+  truncation bound and breakpoints at the clock edges has not stopped in any 24-cycle or 264-cycle run.
 - **The settle bench's final value was off.** The two runs (normal phase 2, and phase 2 held 65 ns) have reset
   cycles of different lengths, and the value before the step differed by 38 mV; taking both steps from the
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with
@@ -105,11 +153,21 @@ unless a note says otherwise.
   mod_short bench at tt (`signoff sim`, 32.7 minutes; its codes, read by tools/spectrum.py from the run's folder,
   give sign_db 34.17 dB, amplitude 0.218 V, and the run log power_mw 4.49 mW over the 64 cycles). Fix: bench-only
   B-source probes put each integrator's virtual-ground common mode on a node of its own, and .meas averages those.
-  Open: in a small deck with a `.control` `run`, a `.meas param` printed its value and then 'failed' on a second
-  evaluation; whether the sign-off reads that as a failed measure is not checked yet (no complete mod run).
+  Superseded: the decks now take every figure in the control block (the note on simulating twice above).
 
 ## Sequencer (qseq)
 
+- **The sequencer cost as much simulation time as the rest of the modulator.** Its 554 transistors (ten
+  flip-flops of 32) were 42% of the 1,310 PSP instances that every Newton iteration evaluates, and device
+  evaluation is about 90% of a whole-modulator run. Cause: eight steering registers (a registered decode of
+  the LO state) and four output flip-flops. Fix: the steering is a gate a state from the Gray count (a
+  two-input decode of a Gray code does not glitch, and phase 2 gates it), and the output codes are taken
+  straight from the comparators' SR latches, which hold each decision from one PL to the next: two
+  flip-flops, 27 cells, 266 transistors. A step between, with the outputs held by latches open while phase 1
+  is low (354 transistors), was run for 24 cycles at tt (gear, KLU, reltol 1e-3, one thread, directly in
+  ngspice): the same codes one cycle earlier than the old netlist (the latches passed each code at P1's
+  fall, the flip-flops at the next P1's rise), integrator states within 0.45 mV, the same 25,500 Newton
+  iterations, 406 s against 505 s.
 - **Two outputs on one register.** Yosys merged the steering registers that the table makes equal (A to I
   straight and B to Q straight happen in the same state, and so on for the other three pairs) and wrote them as
   `assign` aliases. A SPICE subcircuit cannot put two ports on one net. Fix: tools/qseq_spice.py joins an alias of
