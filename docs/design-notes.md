@@ -148,6 +148,31 @@ unless a note says otherwise.
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with
   trapezoidal integration, 0.56% with gear (open: the limit is 0.05%; the 0.14% between the two integrators
   says the figure's own numerical error is not yet below the limit either).
+  Superseded by the next three notes (design review F2, F8).
+- **The settle figure compared two histories, at a tolerance that did not resolve it.** Fix: one run holds
+  cycle 4's phase 2 (P2 rises and is not lowered; every source is as in the normal clocking up to the end of
+  the normal phase 2, so that run's value there is the normal one: 332.08220 mV with P2 falling against
+  332.08219 mV held, at reltol 1e-5), and a second run on the same history with zero step (the comparators
+  kept at the highest code, so array A brings 3Cu (0.4 - 0.4) V) takes out what does not depend on the step:
+  0.014 mV over the hold. The bench's figures at slow (`signoff sim`, schematic): error_pct 0.0242% at reltol
+  1e-4, 0.0242% at 3e-4 (the same pair at 1e-5 with the sparse solver, computed from written waveforms:
+  0.0236%), step 294.9 mV, dac_margin 3.23 ns.
+- **The held value does not come to rest, and not through leakage (open).** Charge is conserved on the
+  virtual grounds while the output moves (the step-dependent output less 1.64 times the step-dependent
+  virtual-ground difference stays within +-10 uV from 74 to 90 ns): no current flows into CF1. What moves is
+  OTA1's gain (output over input about 116 at the end of the phase), which follows the operating point once
+  the clocks stop: one cycle after reset the outputs' common mode is still 0.73 V against vcm 0.54 V at slow,
+  and vbp and vgcm relax. Held 225 ns, the step-dependent part moves 0.55%, so the verdict depends on the
+  hold's length (review F8); over holds of 7 to 25 ns it stays near 0.02%. The bench takes the largest
+  distance from the end-of-phase value to any value over a 14 ns hold as error_pct, and prints flat_pct (its
+  move over the hold's last 7 ns, 0.036%) beside. Open: why the outputs' common mode is 0.72 to 0.73 V through
+  reset at slow (not checked; it lowers OTA1's gain in the first cycles after reset, where this bench judges).
+- **`reset` drops options set in `.control`.** After `alterparam` and `reset`, reltol went back to the
+  configuration's 1e-3 (shown on a small RC deck). Fix: the settle bench sets `option reltol` after every
+  `reset`.
+- **The tighter tolerance ate the bench's time.** Runs at reltol 1e-5 with a 1e-4 check took 18.8 minutes at
+  slow, almost all of it in the four reset cycles. Fix: the figure at reltol 1e-4 with KLU, checked at 3e-4:
+  9 to 10 minutes.
 - **The mod bench's common-mode measures had no vectors.** A `.meas ... AVG par('...')` makes an internal vector
   that the deck's `.save` list leaves out ('no such vector as v(pa_00)'), which voided a 64-cycle run of the
   mod_short bench at tt (`signoff sim`, 32.7 minutes; its codes, read by tools/spectrum.py from the run's folder,

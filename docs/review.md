@@ -20,3 +20,17 @@ from the runs named in README.md's results table (schematic, transistors), unles
 | R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | later: the core is not drawn |
 | C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates (and the stage-2 DAC's) take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | fixed in the circuit (vgb from bias, used by s1net and s2net); a 20-cycle scratch run at slow (before the OTAs' output reset was added) held the stage-1 virtual grounds at 0.29 to 0.30 V against vgcm 0.315 V; the `vg_cm` row is not measured yet (run time) |
 | C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | The `offset` row, once the model and the extracted core exist. | later: the model and the layout are not built (signoff/pending) |
+
+Then the first circuit was reviewed (design review F1 to F8: runs of the whole-modulator deck and the settle
+bench, and a fresh clone tried as a new user would). Each finding with what answers it:
+
+| # | Finding | How the design answers it | Test or run | Status |
+|---|---|---|---|---|
+| F1 | Every whole-modulator run simulated twice (a dot `.tran` beside a `.control` `run`), and dot `.meas` lines were evaluated again after the block. | The mod, mod_short and settle decks run their analyses in the control block only and take every figure there; the whole-modulator decks share benches/mod_fixture.inc. Fewer PSP instances in the logic (the sequencer of two flip-flops, 266 transistors against 554) and KLU. | The benches' logs in CI: one "Initial Transient Solution" an analysis; the 264-cycle run's time at each corner (README). | fixed (one simulation a deck); the run time is over the plan's 40 minutes a corner (@MODTIME@; docs/design-notes.md) |
+| F2 | The settle figure compared two runs with different histories, at a tolerance that did not resolve the limit. | The held run keeps the same history up to the judged phase 2 and holds only that phase; a zero-step run takes out what does not depend on the step; reltol 1e-5, with the figure at 1e-4 printed beside. | `settle` bench at slow (CI). | @SETTLE@ |
+| F3 | On a fresh clone `make test` stopped at "No module named pytest". | `make deps` (requirements.txt) runs before `make demo`, `make test` and `make check`; .ci/run installs no Python package itself. | .ci/run on a fresh clone with an empty HOME. | fixed |
+| F4 | Trapezoidal integration stops with 'timestep too small'. | Gear integration with the default truncation bound for every run; the cause stays open, with what was measured (docs/design-notes.md). | None needed while gear runs. | open (not blocking) |
+| F5 | The steering and reference switches are single devices, not the transmission gates the specification names. | A change for the datasheet's list of changes, with its reason (mid-rail switches are off at slow and cold). | The datasheet (a later issue). | later |
+| F6 | Running the sequencer in an event simulator would put ideal sources and delays between the analog blocks and drop its current from `power`. | The sequencer and the drivers stay on the kit's transistors in every run; no XSPICE element is in any deck. | spice/qmod.spice and the mod deck. | met |
+| F7 | A time-out equal to the budget fails a met row on a slower runner. | The mod bench's `minutes` is 1.5 times the slowest corner's measured time; CI's time on two cores is measured and recorded. | The closing note's CI times. | @F7@ |
+| F8 | The held run's slow drift would make the settle verdict depend on the hold's length. | Only the step-dependent part is judged, held until flat; the drift is printed apart. | `settle` bench's printed parts. | @F8@ |
