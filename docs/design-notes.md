@@ -113,7 +113,9 @@ unless a note says otherwise.
   same 24 cycles:
   - fewer devices (the sequencer of two flip-flops, 1,022 instances): 25,510 iterations, 358 s, the same codes
     and integrator states within 0.3 mV. Kept.
-  - KLU: the solve time halves (10.7 to 4.9 s of 537 s). Kept.
+  - KLU: the solve time halves (10.7 to 4.9 s of 537 s), and 24 cycles at tt ran; but the 264-cycle run at
+    slow stopped with 'timestep too small' 0.8 ns after the first PL (CI run on a fresh clone), where the same
+    deck with the sparse solver went on. Not kept for the whole-modulator runs (the settle bench keeps it).
   - reltol 2e-3: 19,461 iterations (-24%), but the codes changed from cycle 14 on and the integrator states by
     up to 115 mV. Not kept.
   - trtol 14 (twice the truncation-error allowance): 19,774 iterations (-22%) and the same codes over the
