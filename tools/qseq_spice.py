@@ -4,8 +4,8 @@
 The subcircuit's ports follow the instance xseq in spice/qmod.spice. The kit's cell netlists
 (libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice) give each cell's pin order; the simulator takes the
 cells' transistors from there. A Yosys alias (assign a = b) joins two nets under one name; where both
-are ports (two outputs that are the same register), the second is driven through a sg13g2_buf_1, since a
-subcircuit's ports are distinct nodes.
+are ports (an output that equals an input, or two outputs of one register), the second is driven through a
+sg13g2_buf_1, since a subcircuit's ports are distinct nodes.
 
 usage: qseq_spice.py OUT.spice [GATE_LEVEL.v]
 """
@@ -76,7 +76,7 @@ def convert(verilog):
                 rename[target] = source          # an inner wire: one net under the other's name
             elif source not in ports:
                 rename[source] = target          # an inner net that is also a port: take the port's name
-            else:                                # two ports that are one register: buffer the second
+            else:                                # two ports that are one net: buffer the second
                 lines.append(f"xalias_{target} {target} {source} VDD VSS sg13g2_buf_1")
                 count["sg13g2_buf_1"] = count.get("sg13g2_buf_1", 0) + 1
     for statement in statements:

@@ -7,8 +7,11 @@ cycle over a complex band of -500 to +500 kHz. 1.2 V (1.08 to 1.32 V), -40 to 85
 cap_cmim and rppd.
 
 This is the first circuit: every analog block as first-cut transistors and the sequencer as the kit's standard
-cells, converting on transistors at the typical, slow and fast corners in CI. Nothing is drawn yet, and the
-real-number model is not built (signoff/pending lists every open item).
+cells. It converts on transistors in CI at the typical and fast corners (the tone 71.5 and 77.0 dB above its mirror
+at -6.02 dBFS); at the slow corner the simulator stops in cycle 61 ('timestep too small' during a comparator
+decision; the same deck with half the truncation-error allowance ran all 264 cycles at slow outside CI, 74.7 dB:
+docs/design-notes.md). Nothing is drawn yet, and the real-number model is not built (signoff/pending lists every
+open item).
 
 ## Block diagram
 
@@ -36,16 +39,17 @@ real-number model is not built (signoff/pending lists every open item).
 
 ## Results
 
-Figures of `signoff run signoff/qmod.toml` in CI's run on a fresh clone of this commit (.ci/run, run on this
-machine with its six cores 2 to 7, @CIDATE@; its spec/values.csv). Every figure is from the schematic:
+Figures of `signoff run signoff/qmod.toml` in CI's run on a fresh clone (.ci/run on this machine, pinned to six of
+its cores, 2026-12-20, 19:05 to 20:13, on the circuit, benches and solver settings of this commit; its
+spec/values.csv and the benches' logs). Every figure is from the schematic:
 transistors with estimated wire loads, nothing drawn or extracted yet; the model is not built. Each row names the
 bench that made it; "pending" rows are on signoff/pending with their reasons.
 
 | Row | Bench | Limit | tt | slow | fast | Status |
 |---|---|---|---|---|---|---|
-| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | @SIGN_TT@ | not measured | @SIGN_FAST@ | @FUNC_STATUS@ |
-| power: whole-modulator power at tt (mW) | mod | <= 10 | @POWER@ | - | - | met |
-| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | @VG_TT@ | not measured | @VG_FAST@ | @VG_STATUS@ |
+| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | 71.5 | not measured | 77.0 | function_tt met; function pending (slow not measured: the run stops in cycle 61) |
+| power: whole-modulator power at tt (mW) | mod | <= 10 | 4.48 | - | - | met |
+| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | 19.7 | not measured | 26.9 | pending (misses at fast; slow not measured) |
 | ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 66.3 | 65.1 | 66.0 | met |
 | ota1_cmfb_pm: OTA1 CMFB loop phase margin, worst state (deg) | ota1 | >= 60 | 111.3 | 115.0 | 117.4 | met |
 | ota2_pm (deg) | ota2 | >= 60 | 78.9 | 76.0 | 76.6 | met |
@@ -58,16 +62,19 @@ bench that made it; "pending" rows are on signoff/pending with their reasons.
 | ota2_a0: OTA2 DC gain (dB) | ota2 | >= 50 | 47.2 | 47.3 | 47.7 | pending (first cut misses) |
 | sndr, irr, offset, agree, seq_bench, seq_reset, seq_route, seq_slack | model, seq, flow | locked | - | - | - | pending: not built |
 
-Bench figures beside the rows (same runs). mod, tt / fast: baseband tone amplitude @AMP@ V (the -6 dBFS input is
-0.2 V at baseband), its mirror @MIRROR@ V; peak differential swing over the record, w1 of I and Q @W1@ V, w2 of I
-and Q @W2@ V; the DC of the tone fit (offset_mv, 256 cycles, not the model's offset row) @OFFS@ mV. The slow run
-stopped in cycle 61 with 'timestep too small' during a comparator decision (the simulator failure of
-docs/design-notes.md, design review F4); its 53 recorded cycles are too few for the tone fit at 0.007169 fs, and
-up to that point w1 peaked at 0.29 V and w2 at 0.22 V. settle, slow: step 294.9 mV, the same figure at reltol
-3e-4 0.0242%, the held value still moving 0.036% over the hold's last 7 ns (flat_pct), 0.014 mV of drift that
-does not depend on the step; 1.27 ns from PL to the code at the drivers. OTA1 idd 1.40 mA at tt and unity-gain
-crossover in transfer 354 to 397 MHz; comparator 8.9 uW at slow. The planted fault ota1_cascode_length (a dropped
-decimal point in ota1's cascode length) is caught by ota1_pm (CI's faults check).
+Bench figures beside the rows (same runs). mod, tt / fast: baseband tone amplitude 0.19999 / 0.20003 V (the -6 dBFS
+input is 0.2 V at baseband), its mirror 0.000053 / 0.000028 V; peak differential swing over the record, w1 of I and
+Q 0.38 and 0.33 / 0.35 and 0.32 V, w2 of I and Q 0.22 and 0.23 / 0.25 and 0.22 V; the DC of the tone fit (offset_mv,
+256 cycles, not the model's offset row) 0.027 / 0.016 mV. The slow run in CI stopped in cycle 61 with 'timestep too
+small' during a comparator decision (the simulator failure of docs/design-notes.md, design review F4); its 53
+recorded cycles are too few for the tone fit at 0.007169 fs, and up to that point w1 peaked at 0.29 V and w2 at 0.22
+V. The same deck at slow with half the truncation-error allowance (trtol 3.5), run once directly in ngspice outside
+CI, ran all 264 cycles in 88 minutes: sign_db 74.7 dB, amplitude 0.1997 V, power 3.76 mW, vg_shift 16.8 mV
+(docs/design-notes.md). settle, slow: step 294.9 mV, the same figure at reltol 3e-4 0.0242%, the held value still
+moving 0.036% over the hold's last 7 ns (flat_pct), 0.014 mV of drift that does not depend on the step; 1.27 ns from
+PL to the code at the drivers. OTA1 idd 1.40 mA at tt and unity-gain crossover in transfer 354 to 397 MHz;
+comparator 8.9 uW at slow. The planted fault ota1_cascode_length (a dropped decimal point in ota1's cascode length)
+is caught by ota1_pm (CI's faults check).
 
 The output spectrum at tt (the codes of CI's mod run at tt; docs/spectrum_tt.png, drawn by `tools/spectrum.py
 plot` from them):
@@ -75,10 +82,11 @@ plot` from them):
 ![output spectrum at tt](docs/spectrum_tt.png)
 
 **Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear integration, reltol 1e-3, the
-sparse solver): @MODTIMES@ in CI's run above (six benches at a time on six cores). The plan's budget is 40
-minutes a corner; the run takes about 1,060 Newton iterations a cycle over about 1,020 PSP instances, and the
-levers that cut iterations further stop the simulator (docs/design-notes.md, "The whole modulator"; signoff/pending,
-mod-run-time). The mod bench's time limit is 1.5 times the slowest corner's time.
+sparse solver): 66.3 minutes at tt and 66.6 at fast (15.1 s a cycle); the slow run stopped at cycle 61 after 13.6
+minutes (13.3 s a cycle, about 59 minutes for a whole run) in CI's run above (six benches at a time on six cores).
+The plan's budget is 40 minutes a corner; the run takes about 1,060 Newton iterations a cycle over about 1,020 PSP
+instances, and the levers that cut iterations further stop the simulator (docs/design-notes.md, "The whole
+modulator"; signoff/pending, mod-run-time). The mod bench's time limit is 1.5 times the slowest corner's time.
 
 ## Commands
 
@@ -88,7 +96,7 @@ everything that failed is on the list of open items, signoff/pending.
 
 - `make demo` runs the main job: the whole modulator on transistors at the typical corner (the -6 dBFS tone at
   0.257169 fs, 8 + 256 cycles, through `signoff sim`), and plots its output spectrum to build/demo/spectrum_tt.png.
-  It takes about @DEMOTIME@ on one core of this machine.
+  It takes about 70 minutes on one core of this machine.
 - `make check` passes the tests: the project's tests (`pytest`, tools/spectrum.py) and then `signoff run
   signoff/qmod.toml`, whole, at every corner. CI (.ci/run) checks the tools and runs `make check`.
 
@@ -98,7 +106,9 @@ $PDK_ROOT.
 
 ## Layout of the repository
 
-spice/ (one leaf cell a file, and the top), rtl/ (the sequencer), benches/ (ngspice decks, one a bench), tools/
-(spectrum.py, the measurement code with its tests in tests/; qseq_spice.py, the sequencer's netlist generator),
-signoff/ (qmod.toml, the locked limits copied unchanged, and pending, the open items), tests/faults/ (planted
-faults), docs/ (design notes, the review table).
+spice/ (one leaf cell a file, and the top), rtl/ (the sequencer), benches/ (ngspice decks, one a bench;
+mod_fixture.inc, the circuit, sources and probes that the mod and mod_short decks share), tools/ (spectrum.py,
+the measurement code with its tests in tests/; qseq_spice.py, the sequencer's netlist generator), signoff/
+(qmod.toml, the locked limits copied unchanged, and pending, the open items), tests/faults/ (planted faults),
+requirements.txt (the Python packages), docs/ (design notes, the review table, and spectrum_tt.png, generated
+by `tools/spectrum.py plot` from the codes of CI's mod run at tt).

@@ -143,8 +143,17 @@ unless a note says otherwise.
   iteration and sets the prediction mode, and the OSDI load routine evaluates its devices at the circuit's
   last solution vector (`prev_solve`) whatever the mode. If that vector still holds the diverged iterate, a
   retry fails at any step, which fits what was seen; it was not shown directly (no debug build), and the
-  built-in models' handling of that mode was not read. Fix: none in the circuit; gear with the default
-  truncation bound and breakpoints at the clock edges has not stopped in any 24-cycle or 264-cycle run.
+  built-in models' handling of that mode was not read. Not fixed: gear with the default truncation bound,
+  the sparse solver and breakpoints at the clock edges ran the 264 cycles at tt and fast in CI, but at slow it
+  stopped in cycle 61 (924.47 ns, 0.9 ns after PL, during a comparator decision; 4,076 s CI run, and the same
+  point in a second CI run on two cores: the run is deterministic). Three attempts at slow on the same deck,
+  each a full 264-cycle run directly in ngspice: itl4 = 60 (sixty Newton iterations before a step counts as
+  failed) stopped at the same point; rshunt 1e9 with gmin 1e-10 (which the review saw pass a trapezoidal
+  failure) stopped in cycle 237 (3.58 us); trtol 3.5 (half the truncation-error allowance) ran all 264 cycles in 88 minutes (with
+  other runs on the machine): sign_db 74.7 dB, amplitude 0.1997 V (-6.03 dBFS), power 3.76 mW, vg_shift 16.8 mV,
+  peak swings w1 0.33 / 0.35 V and w2 0.23 / 0.24 V (I / Q), by tools/spectrum.py on that run's codes. So the loop
+  converts at slow on transistors; what stops the CI run is the simulator. Next: trtol 3.5 at every corner
+  costs about a third more time a run, against a budget already missed, and was run at slow only.
 - **The settle bench's final value was off.** The two runs (normal phase 2, and phase 2 held 65 ns) have reset
   cycles of different lengths, and the value before the step differed by 38 mV; taking both steps from the
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with

@@ -26,11 +26,11 @@ bench, and a fresh clone tried as a new user would). Each finding with what answ
 
 | # | Finding | How the design answers it | Test or run | Status |
 |---|---|---|---|---|
-| F1 | Every whole-modulator run simulated twice (a dot `.tran` beside a `.control` `run`), and dot `.meas` lines were evaluated again after the block. | The mod, mod_short and settle decks run their analyses in the control block only and take every figure there; the whole-modulator decks share benches/mod_fixture.inc. Fewer PSP instances in the logic (the sequencer of two flip-flops, 266 transistors against 554) and KLU. | The benches' logs in CI: one "Initial Transient Solution" an analysis; the 264-cycle run's time at each corner (README). | fixed (one simulation a deck); the run time is over the plan's 40 minutes a corner (@MODTIME@; docs/design-notes.md) |
-| F2 | The settle figure compared two runs with different histories, at a tolerance that did not resolve the limit. | The held run keeps the same history up to the judged phase 2 and holds only that phase; a zero-step run takes out what does not depend on the step; reltol 1e-5, with the figure at 1e-4 printed beside. | `settle` bench at slow (CI). | @SETTLE@ |
+| F1 | Every whole-modulator run simulated twice (a dot `.tran` beside a `.control` `run`), and dot `.meas` lines were evaluated again after the block. | The mod, mod_short and settle decks run their analyses in the control block only and take every figure there; the whole-modulator decks share benches/mod_fixture.inc. Fewer PSP instances in the logic (the sequencer of two flip-flops, 266 transistors against 554) and KLU. | The benches' logs in CI: one "Initial Transient Solution" an analysis; the 264-cycle run's time at each corner (README). | fixed (one simulation a deck); the run time is over the plan's 40 minutes a corner (66.3 minutes at tt and 66.6 at fast in CI; docs/design-notes.md) |
+| F2 | The settle figure compared two runs with different histories, at a tolerance that did not resolve the limit. | The held run keeps the same history up to the judged phase 2 and holds only that phase; a zero-step run takes out what does not depend on the step; the figure at reltol 1e-4 with the same at 3e-4 printed beside (a pair at 1e-5 agreed within 0.001%). | `settle` bench at slow (CI). | met on the schematic: 0.0241% at slow at reltol 1e-4, 0.0242% at 3e-4 (CI); the extracted core is not drawn yet |
 | F3 | On a fresh clone `make test` stopped at "No module named pytest". | `make deps` (requirements.txt) runs before `make demo`, `make test` and `make check`; .ci/run installs no Python package itself. | .ci/run on a fresh clone with an empty HOME. | fixed |
-| F4 | Trapezoidal integration stops with 'timestep too small'. | Gear integration with the default truncation bound for every run; the cause stays open, with what was measured (docs/design-notes.md). | None needed while gear runs. | open (not blocking) |
+| F4 | Trapezoidal integration stops with 'timestep too small'. | Gear integration with the default truncation bound and the sparse solver for every whole-modulator run; the cause stays open, with what was measured (docs/design-notes.md). | The mod runs in CI. | open, and now blocking: gear stops the slow corner's run in cycle 61 (function and vg_cm at slow not measured; signoff/pending) |
 | F5 | The steering and reference switches are single devices, not the transmission gates the specification names. | A change for the datasheet's list of changes, with its reason (mid-rail switches are off at slow and cold). | The datasheet (a later issue). | later |
 | F6 | Running the sequencer in an event simulator would put ideal sources and delays between the analog blocks and drop its current from `power`. | The sequencer and the drivers stay on the kit's transistors in every run; no XSPICE element is in any deck. | spice/qmod.spice and the mod deck. | met |
-| F7 | A time-out equal to the budget fails a met row on a slower runner. | The mod bench's `minutes` is 1.5 times the slowest corner's measured time; CI's time on two cores is measured and recorded. | The closing note's CI times. | @F7@ |
-| F8 | The held run's slow drift would make the settle verdict depend on the hold's length. | Only the step-dependent part is judged, held until flat; the drift is printed apart. | `settle` bench's printed parts. | @F8@ |
+| F7 | A time-out equal to the budget fails a met row on a slower runner. | The mod bench's `minutes` is 1.5 times the slowest corner's measured time; CI's time on two cores is measured and recorded. | The closing note's CI times. | done: `minutes = 100` (1.5 x 66.6); CI's times in the closing note: 68 minutes on six cores; on two cores over 110 minutes once the slow run completes (see the note) |
+| F8 | The held run's slow drift would make the settle verdict depend on the hold's length. | Only the step-dependent part is judged, held until flat; the drift is printed apart. | `settle` bench's printed parts. | partly: the drift that does not depend on the step is 0.014 mV and printed apart; the step-dependent part is not flat (0.036% over the hold's last 7 ns; OTA1's gain follows the operating point once the clocks stop), so the bench takes the largest distance over a 14 ns hold (docs/design-notes.md) |
