@@ -82,11 +82,16 @@ plot` from them):
 ![output spectrum at tt](docs/spectrum_tt.png)
 
 **Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear integration, reltol 1e-3, the
-sparse solver): 66.3 minutes at tt and 66.6 at fast (15.1 s a cycle); the slow run stopped at cycle 61 after 13.6
-minutes (13.3 s a cycle, about 59 minutes for a whole run) in CI's run above (six benches at a time on six cores).
-The plan's budget is 40 minutes a corner; the run takes about 1,060 Newton iterations a cycle over about 1,020 PSP
+sparse solver): 66.3 minutes at tt and 66.6 at fast (15.1 s a cycle) in CI's run above (six benches at a time on six
+cores); the slow run stopped at cycle 61 after 13.6 minutes (13.3 s a cycle, about 59 minutes for a whole run). A
+second CI run of the same circuit and benches, while other runs shared the machine, took 71.1 and 72.5 minutes. The
+plan's budget is 40 minutes a corner; the run takes about 1,060 Newton iterations a cycle over about 1,020 PSP
 instances, and the levers that cut iterations further stop the simulator (docs/design-notes.md, "The whole
-modulator"; signoff/pending, mod-run-time). The mod bench's time limit is 1.5 times the slowest corner's time.
+modulator"; signoff/pending, mod-run-time). The mod bench's time limit is 110 minutes, 1.5 times the slowest of
+these (72.5). The whole CI (.ci/run on a fresh clone with an empty HOME) took 68 and 74 minutes on six cores, and 85
+minutes on two (taskset -c 0,1, run beside the first), where the slow run stopped at cycle 61. With a whole slow run
+the two-core time would be about 130 minutes (two whole-modulator runs at a time: the third starts after about an
+hour), over CI's 120; whole-modulator runs of about 45 minutes a corner would bring it under 110.
 
 ## Commands
 

@@ -32,5 +32,5 @@ bench, and a fresh clone tried as a new user would). Each finding with what answ
 | F4 | Trapezoidal integration stops with 'timestep too small'. | Gear integration with the default truncation bound and the sparse solver for every whole-modulator run; the cause stays open, with what was measured (docs/design-notes.md). | The mod runs in CI. | open, and now blocking: gear stops the slow corner's run in cycle 61 (function and vg_cm at slow not measured; signoff/pending) |
 | F5 | The steering and reference switches are single devices, not the transmission gates the specification names. | A change for the datasheet's list of changes, with its reason (mid-rail switches are off at slow and cold). | The datasheet (a later issue). | later |
 | F6 | Running the sequencer in an event simulator would put ideal sources and delays between the analog blocks and drop its current from `power`. | The sequencer and the drivers stay on the kit's transistors in every run; no XSPICE element is in any deck. | spice/qmod.spice and the mod deck. | met |
-| F7 | A time-out equal to the budget fails a met row on a slower runner. | The mod bench's `minutes` is 1.5 times the slowest corner's measured time; CI's time on two cores is measured and recorded. | The closing note's CI times. | done: `minutes = 100` (1.5 x 66.6); CI's times in the closing note: 68 minutes on six cores; on two cores over 110 minutes once the slow run completes (see the note) |
+| F7 | A time-out equal to the budget fails a met row on a slower runner. | The mod bench's `minutes` is 1.5 times the slowest corner's measured time; CI's time on two cores is measured and recorded. | The closing note's CI times. | done: `minutes = 110` (1.5 x 72.5, the slowest mod run in CI); CI took 68 and 74 minutes on six cores and 85 minutes on two, with the slow run stopping at cycle 61; with a whole slow run the two-core time would be about 130 minutes (README) |
 | F8 | The held run's slow drift would make the settle verdict depend on the hold's length. | Only the step-dependent part is judged, held until flat; the drift is printed apart. | `settle` bench's printed parts. | partly: the drift that does not depend on the step is 0.014 mV and printed apart; the step-dependent part is not flat (0.036% over the hold's last 7 ns; OTA1's gain follows the operating point once the clocks stop), so the bench takes the largest distance over a 14 ns hold (docs/design-notes.md) |
