@@ -8,8 +8,9 @@
 // codes of the comparators' held decisions.
 //
 // Clocking: clk is phase 1 (high for the first 7 ns of each cycle). The counter advances on its rise, so
-// s, ca and cb settle early in phase 1 and are still when phase 2 gates them onto the switches. The
-// comparators decide at PL, 3 ns into phase 1, and their SR latches hold tI/tQ until the next decision.
+// s settles early in phase 1. The comparators decide at PL, 3 ns into phase 1, and their SR latches hold
+// tI/tQ until the next decision, so ca and cb settle within phase 1 (about 1.3 ns after PL at the slow
+// corner) and are still when phase 2 gates them onto the switches.
 // rst_n is asynchronous, active low.
 //
 // Why so few registers: this netlist runs on transistors in every whole-modulator simulation, where each

@@ -85,6 +85,7 @@ unless a note says otherwise.
   measured yet. The logic (qseq 554 devices, swdrv 192, clkbuf 60) is 60% of the 1,350 PSP devices that each
   iteration evaluates; the next steps are fewer devices in the logic and drivers, and finding the device
   evaluation behind the next note's failures, which would let the faster trapezoidal integration run.
+  Followed up in "The 264-cycle run does not fit 40 minutes a corner" below.
 - **'Timestep too small' on vdd during a comparator decision.** With trapezoidal integration and reltol =
   1e-3, the slow run stopped 1.3 ns after PL in cycle 2 and the fast run 0.3 ns after PL in cycle 48, each
   while the StrongARMs regenerated and their SR latches flipped, with vdd the node in trouble and the step cut
@@ -115,7 +116,7 @@ unless a note says otherwise.
     and integrator states within 0.3 mV. Kept.
   - KLU: the solve time halves (10.7 to 4.9 s of 537 s), and 24 cycles at tt ran; but the 264-cycle run at
     slow stopped with 'timestep too small' 0.8 ns after the first PL (CI run on a fresh clone), where the same
-    deck with the sparse solver went on. Not kept for the whole-modulator runs (the settle bench keeps it).
+    deck with the sparse solver went on to cycle 61 (next note). Not kept for the whole-modulator runs (the settle bench keeps it).
   - reltol 2e-3: 19,461 iterations (-24%), but the codes changed from cycle 14 on and the integrator states by
     up to 115 mV. Not kept.
   - trtol 14 (twice the truncation-error allowance): 19,774 iterations (-22%) and the same codes over the
@@ -130,8 +131,8 @@ unless a note says otherwise.
     13 Newton iterations a point). Not kept.
   With 1,022 instances and about 1,060 iterations a cycle, the 264 cycles take about an hour a corner on this
   machine. What would bring it within 40 minutes: a simulator that bypasses the evaluation of devices whose
-  terminal voltages have not moved (ngspice does this for its built-in models, not for OSDI ones such as the
-  kit's PSP), or one that restarts a failed Newton iteration from the last accepted solution (next note), which
+  terminal voltages have not moved (the OSDI load routine read in ngspice's public source evaluates every
+  instance at every iteration), or one that restarts a failed Newton iteration from the last accepted solution (next note), which
   would let the breakpoint-free edges or a looser truncation bound run.
 - **'Timestep too small' whenever a Newton iteration fails (open, the review's F4).** The failures of the
   previous note share a pattern: a step that lands on a fast event (a comparator decision, a clock edge
