@@ -10,12 +10,16 @@
 * printed (the peak of |T|) but only the common-mode margin counts there; the CMFB is taken in both of
 * its positions during reset (the phases run). pm_deg is the worse of hold and transfer, cmfb_pm_deg the
 * worst of all states.
-* DC point (capacitor-only nodes): each AC copy holds its virtual grounds through 1 Gohm at vgcm, the level
+* DC point (capacitor-only nodes): each AC copy holds its virtual grounds through 10 Mohm at vgcm, the level
 * that the whole modulator's transient holds them at (the mod bench prints vg_shift_mv, their common mode
 * against vgcm); a short transient of the clocked cell in an ideal fixture network prints its own levels
-* beside them (vg_*_tr), as a check of the fixture, not of the circuit. The CMFB node cmc is closed at DC only, through 1 GH, by the
-* switched-capacitor CMFB's own DC law (cmc = mean(out) - vcm + vbp), so the outputs sit at vcm as in the
-* transient; both levels are printed beside the transient's. Fixtures are ideal (switches S, the law B,
+* beside them (vg_*_tr), as a check of the fixture, not of the circuit. The CMFB node cmc is closed through
+* 10 Mohm by the switched-capacitor CMFB's own DC law (cmc = mean(out) - vcm + vbp), so the outputs sit at vcm
+* as in the transient; both levels are printed beside the transient's. 10 Mohm, not 1 Gohm: at 85 C about
+* 0.3 nA leaks onto cmc (the CMFB's off switches to vbp, the PMOS halves' gates) and 0.2 nA off the input
+* pair's gates, which through 1 Gohm moved cmc 0.31 V and the virtual grounds 0.18 V (in the circuit Cs
+* refreshes cmc every cycle, about 150 kohm); at the loops' crossovers 10 Mohm is under 1% of the capacitors'
+* admittance. Fixtures are ideal (switches S, the law B,
 * the network capacitors C) and are the bench's only; the cell and its bias cell are transistors.
 
 * --- OPTIONS -------------------------------------------------------------------------------------------
@@ -113,7 +117,7 @@ xc_ol vdd 0 op_ol on_ol cmc_ol vcm vbp_ol hi lo lo hi ota1_cmfb
 CWP_ol op_ol 0 {cw}
 CWN_ol on_ol 0 {cw}
 BCM_ol cdc_ol 0 V = 0.5*(v(op_ol)+v(on_ol)) - v(vcm) + v(vbp_ol)
-RCM_ol cdc_ol cmc_ol 1G
+RCM_ol cdc_ol cmc_ol 10Meg
 
 * state h: hold (phase 1): CF only on the virtual grounds; outputs loaded by stage 2 sampling (c1 250 fF) and 15 fF of wire; CMFB Cs across output-cmc
 xa_h vdd 0 vgn_h vgp_h yp_h yn_h cmc_h vbn_h vbp_h vbcn_h vbcp_h ota1_amp
@@ -123,14 +127,14 @@ IIP_h 0 yp_h dc 0 ac 0
 IIN_h 0 yn_h dc 0 ac 0
 xc_h vdd 0 xp_h xn_h cmc_h vcm vbp_h hi lo lo hi ota1_cmfb
 BCM_h cdc_h 0 V = 0.5*(v(xp_h)+v(xn_h)) - v(vcm) + v(vbp_h)
-RCM_h cdc_h cmc_h 1G
+RCM_h cdc_h cmc_h 10Meg
 CFP_h vgp_h xp_h {cf}
 CFN_h vgn_h xn_h {cf}
 CLP_h xp_h 0 {clh}
 CLN_h xn_h 0 {clh}
 VLV_h lv_h vgcm_h 0
-RLP_h vgp_h lv_h 1G
-RLN_h vgn_h lv_h 1G
+RLP_h vgp_h lv_h 10Meg
+RLN_h vgn_h lv_h 10Meg
 
 * state x: transfer (phase 2): CF plus 0.9 pF of array a side (3 Cu) on each virtual ground; outputs loaded by 15 fF of wire and the CMFB; CMFB Cs at vcm/vbp
 xa_x vdd 0 vgn_x vgp_x yp_x yn_x cmc_x vbn_x vbp_x vbcn_x vbcp_x ota1_amp
@@ -140,7 +144,7 @@ IIP_x 0 yp_x dc 0 ac 0
 IIN_x 0 yn_x dc 0 ac 0
 xc_x vdd 0 xp_x xn_x cmc_x vcm vbp_x lo hi hi lo ota1_cmfb
 BCM_x cdc_x 0 V = 0.5*(v(xp_x)+v(xn_x)) - v(vcm) + v(vbp_x)
-RCM_x cdc_x cmc_x 1G
+RCM_x cdc_x cmc_x 10Meg
 CFP_x vgp_x xp_x {cf}
 CFN_x vgn_x xn_x {cf}
 CSP_x vgp_x 0 {cs}
@@ -148,8 +152,8 @@ CSN_x vgn_x 0 {cs}
 CLP_x xp_x 0 {clx}
 CLN_x xn_x 0 {clx}
 VLV_x lv_x vgcm_x 0
-RLP_x vgp_x lv_x 1G
-RLN_x vgn_x lv_x 1G
+RLP_x vgp_x lv_x 10Meg
+RLN_x vgn_x lv_x 10Meg
 
 * state r1: reset in phase 1: virtual grounds to vgcm (on NMOS), outputs shorted (on TG), hold loads, Cs across output-cmc
 xa_r1 vdd 0 vgn_r1 vgp_r1 yp_r1 yn_r1 cmc_r1 vbn_r1 vbp_r1 vbcn_r1 vbcp_r1 ota1_amp
@@ -159,7 +163,7 @@ IIP_r1 0 yp_r1 dc 0 ac 0
 IIN_r1 0 yn_r1 dc 0 ac 0
 xc_r1 vdd 0 xp_r1 xn_r1 cmc_r1 vcm vbp_r1 hi lo lo hi ota1_cmfb
 BCM_r1 cdc_r1 0 V = 0.5*(v(xp_r1)+v(xn_r1)) - v(vcm) + v(vbp_r1)
-RCM_r1 cdc_r1 cmc_r1 1G
+RCM_r1 cdc_r1 cmc_r1 10Meg
 CFP_r1 vgp_r1 xp_r1 {cf}
 CFN_r1 vgn_r1 xn_r1 {cf}
 CLP_r1 xp_r1 0 {clh}
@@ -177,7 +181,7 @@ IIP_r2 0 yp_r2 dc 0 ac 0
 IIN_r2 0 yn_r2 dc 0 ac 0
 xc_r2 vdd 0 xp_r2 xn_r2 cmc_r2 vcm vbp_r2 lo hi hi lo ota1_cmfb
 BCM_r2 cdc_r2 0 V = 0.5*(v(xp_r2)+v(xn_r2)) - v(vcm) + v(vbp_r2)
-RCM_r2 cdc_r2 cmc_r2 1G
+RCM_r2 cdc_r2 cmc_r2 10Meg
 CFP_r2 vgp_r2 xp_r2 {cf}
 CFN_r2 vgn_r2 xn_r2 {cf}
 CSP_r2 vgp_r2 0 {cs}

@@ -3,8 +3,9 @@ ota1 open-loop DC gain: the amplifier and its CMFB alone, as drawn (the figure o
 * position, outputs loaded by 15 fF of wire a side: the open-loop copy of benches/ota1.sp on its own, so that
 * the drawn cells' own configuration can simulate Magic's extraction of them (about 1,200 transistors, every
 * finger its own) in a minute; the ota1 bench (phase margins in every state) runs on the same cells in qmod.toml.
-* DC point: the inputs sit at the bias cell's vgcm; the CMFB node cmc is closed at DC only, through 1 Gohm, by
-* the switched-capacitor CMFB's own DC law (cmc = mean(out) - vcm + vbp), as in the ota1 bench. The law (B),
+* DC point: the inputs sit at the bias cell's vgcm; the CMFB node cmc is closed through 10 Mohm by the
+* switched-capacitor CMFB's own DC law (cmc = mean(out) - vcm + vbp), as in the ota1 bench (1 Gohm lost to
+* the leakage onto cmc at 85 C). The law (B),
 * its resistor and the wire capacitors are the bench's only; the cell and its bias cell are transistors.
 
 * --- OPTIONS -------------------------------------------------------------------------------------------
@@ -36,7 +37,7 @@ xc vdd 0 op on cmc vcm vbp hi lo lo hi ota1_cmfb
 CWP op 0 15f
 CWN on 0 15f
 BCM cdc 0 V = 0.5*(v(op)+v(on)) - v(vcm) + v(vbp)
-RCM2 cdc cmc 1G
+RCM2 cdc cmc 10Meg
 
 * --- CONTROL -------------------------------------------------------------------------------------------
 .control

@@ -82,7 +82,32 @@ unless a note says otherwise.
   identical before and after).
 - **A0 read at the wrong common mode (open, bench).** The ota benches' A0 copy closes the common-mode loop through
   1 Gohm and finds the outputs 65 to 150 mV below vcm at tt (gate leakage, by reading the levels); the transient
-  copy does not assert the cell's reset.
+  copy does not assert the cell's reset. OTA1's bench: cause and fix in the next note; OTA2's bench keeps 1 Gohm.
+- **OTA1's A0 24.9 dB at ff 85 C 1.08 V wcs (crossed corner; cause: the bench).** Operating points of the A0
+  copy (a scratch deck of it): cmc at 0.629 V where its DC law asks 0.32 V, 0.31 V across the law's 1 Gohm, so
+  about 0.3 nA leaks onto cmc at 85 C (the CMFB's off switches from vbp onto the Cs plate on cmc, the PMOS halves'
+  gates); cmc sat 13 mV above vbp, the CMFB half gave less than the sinks left, the outputs fell to 0.25 V and the
+  NMOS cascodes had 0.02 V of Vds. The virtual grounds of the AC copies sat at 0.555 V against vgcm 0.376 V, the
+  same way (the input pair's gate leakage through 1 Gohm). In the circuit Cs refreshes cmc every cycle (about
+  150 kohm): the range of the CMFB is not the cause (with the law held, cmc 0.622 V against vbp 0.616 V). Fix:
+  10 Mohm for the law and the virtual-ground holds (benches/ota1.sp, ota1_a0.sp), under 1% of the capacitors'
+  admittance at the loops' crossovers: outputs 0.539 V, A0 59.97 dB, PM 64.6 deg there (ota1 bench, schematic);
+  at tt, slow, fast PM 62.2 / 61.8 / 61.1 deg (was 62.8 / 62.3 / 61.6 with the levels off), outputs' common
+  mode at DC 0.622 / 0.526 / 0.720 V against vcm 0.60 / 0.54 / 0.66 V.
+- **OTA1's A0 57.7 dB at ss 85 C 1.08 V (crossed; the circuit).** Device by device (A0 copy, 10 Mohm law): both
+  sides near 300 kohm. PMOS: the source halves at Vsd 0.210 V for Vdsat 0.210 / 0.216 V (gds 84 + 100 uS), the
+  cascode's gm/gds 57: 311 kohm. NMOS: sinks at Vds 0.208 V (Vdsat 0.18, gm/gds 18), cascode gm ro 15, booster
+  gain 6.8 (its tail at Vsd 0.115 V, in triode, 130 of 160 uA, under inputs of 8.5 uA/um at Vsg 0.76 V): 267
+  kohm. Attempts (A0 copy at ss 85 C 1.08 V; ota1 bench at fast; settle bench at slow, schematic): (1) booster
+  inputs 16 / 24 um: +0.5 / +0.7 dB; with 24 um PM 56.5 deg at fast (the booster loop too fast); (2) the
+  replica follower twice as wide (ref +20 mV, more Vds for the sinks): -0.9 dB, the booster's tail lost the
+  headroom; (3) booster mirror L = 2 um: +1 dB and +2.8 deg, but settle 0.32% at slow (its slower pole); with
+  Cc 0.5 pF 0.38%, with Cc 0.4 pF and 720 um PMOS cascodes 0.046%; (4) PMOS cascodes 720 um: A0 60.3 dB, PM
+  63.5 deg at fast, settle 0.066% at slow (their source node: a slow doublet); (5) a shorter PMOS cascode (L = 0.3
+  um): -0.3 dB. Fix: PMOS cascodes 480 um in 4 um fingers (Vsg 36 mV lower, sources at 0.246 V, gds 53 + 60 uS)
+  and booster inputs 12 um (tail at 0.15 V, booster gain 7.4): A0 60.05 dB
+  there, settle 0.0168% at slow (schematic). The faster booster cost 0.5 deg at fast (60.6); a 0.3 pF MIM across
+  the outputs (differential only) takes the transfer crossover at fast from 310 to 240 MHz: PM 64.3 deg (hold).
 
 ## Comparator, ladder, clock buffer, drivers (comp, ladder, clkbuf, swdrv)
 
@@ -393,6 +418,17 @@ Failures met while drawing s1net (each from `signoff run signoff/s1net.toml` or 
   the global is `drawn_cell`; both cells' extractions are then byte-identical to those before the move.
 - **V2.c1: Via2 without its Metal2 end cap.** Cutting the pair's drain strips to their ends left the f1/f2 Via2
   0.28 um from the end. Fix: the pair's tracks 0.6 um in from the strip ends.
+- **Redrawn for the gain and margin mend (spice/ota1.spice: PMOS cascodes 480 um in 4 um fingers, booster
+  inputs 12 um, 0.3 pF MIM XCD across the outputs above the two Cc).** DRC 0, LVS match; wiring on f1 / f2 187 /
+  198 fF (the sinks unchanged), outp / outn 184 / 179 fF. On the joined extraction (ota1 bench in qmod.toml with
+  the three leaves' `extracted` keys, bias schematic): pm 65.2 / 66.4 / 62.5 deg at tt / slow / fast (schematic
+  67.2 / 68.3 / 64.3), a0 64.5 / 63.1 / 65.5 dB; at the crossed corners pm 63.4 to 68.0 deg, a0 60.05 dB at ss
+  85 C 1.08 V (the least). **Open: settling on the drawn cell.** settle 0.0768% at slow (schematic 0.0205%) and
+  0.0754% at ss 85 C 1.08 V (schematic 0.0235%), against 0.05%: the extraction's loss is in settling, not in
+  margin, so qmod.toml keeps OTA1's schematic (signoff/pending, layout-ota1). Not yet analysed: which drawn node
+  (f1/f2 wiring, the cascode gates g1/g2, the sources' s1/s2 at 148 fF) slows the tail; the same diagnostic copies
+  as for the phase margin (one node's wiring removed at a time, settle bench at slow) are next, then the sinks in
+  fewer, wider fingers (with a local diode at that finger, since the bias cell's vbn diode also sets OTA2's sinks).
 - **Open: no dummies, and the CMFB's capacitors are stacked, not in a common centroid.** The sinks' 195 fingers
   are odd: three rows of 24 + 24 and one of 25 + 26, a centroid off by a finger.
 
@@ -402,14 +438,21 @@ Each block's shortest bench at ss -40 C 1.08 V with bcs passives, ff 85 C 1.08 V
 and ff -40 C 1.32 V (typical passives for the last two), once, outside CI, on the circuit of this commit (s1net
 extracted, the rest schematic). What failed (figures from that run):
 
-- **Hot at 1.08 V: OTA1's gain collapses at ff (open).** ota1 a0_db 24.9 dB at ff 85 C 1.08 V (PM 101 deg), 57.9 dB
+- **Hot at 1.08 V: OTA1's gain collapses at ff (OTA1 mended; OTA2 open).** ota1 a0_db 24.9 dB at ff 85 C 1.08 V (PM 101 deg), 57.9 dB
   at ss 85 C 1.08 V, against 60 dB; 61.6 dB at ss -40 C and 66.5 dB at ff -40 C 1.32 V. ota2 48.4 and 48.0 dB at
   the two hot, low-supply corners against 50 dB. Not yet analysed device by device; the likely reading is
   headroom: at 1.08 V and 85 C a device of the boosted cascode stack (the booster's tail, already in triode at
   slow, or a cascode) leaves saturation. To mend with the OTA1 layout (next).
+  OTA1, analysed device by device (OTAs and bias): at ff the bench's 1 Gohm common-mode law lost to 0.3 nA of
+  leakage on cmc (10 Mohm now: 59.97 dB on the old sizes); at ss the PMOS sources at the edge of saturation and a
+  booster tail in triode (PMOS cascodes 480 um, booster inputs 12 um): ota1 a0 60.05 / 61.6 dB at ss / ff 85 C
+  1.08 V, 63.4 / 68.0 dB at ss -40 C bcs / ff -40 C 1.32 V, pm 63.4 to 68.0 deg (ota1 bench, OTA1 extracted).
+
 - **Settling at hot, low supply (open).** settle 0.079% at ff 85 C 1.08 V and 0.105% at ss 85 C 1.08 V against
   0.05% (tail_pct 0.12 and 0.17%: still moving at the end of phase 2, the gain collapse above); 0.0054% at ss -40 C
   bcs and 0.032% at ff -40 C 1.32 V.
+  OTA1's mend, schematic: settle 0.0235% at ss 85 C 1.08 V, 0.0642% at ff 85 C 1.08 V wcs (still over; tail_pct
+  0.12%), 0.0205% at slow; on the drawn OTA1 0.0754% at ss 85 C 1.08 V (layout notes).
 - Met at every crossed corner: phase margins (ota1 60.5 deg at ss -40 C bcs, the lowest), comparator decision
   (0.80 ns at ss -40 C bcs), switch pole (0.172 ns), bootstrap stress (1.573 V at ff -40 C 1.32 V against 1.65 V),
   DAC timing (3.45 ns left at the least).
