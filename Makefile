@@ -75,7 +75,11 @@ layout:
 # The netlists that the modulator's benches simulate for the drawn cells: Magic's extraction (through
 # `signoff extract`, which also matches it to the schematic) with each transistor's fingers joined back into
 # one device (tools/merge_fingers.py): the same capacitances, a quarter of the PSP instances. signoff/qmod.toml
-# names it as the drawn s1net's `extracted` netlist; s1net.toml and ota1.toml judge Magic's own netlists.
+# names them as the drawn cells' `extracted` netlists (s1net and OTA1's three leaves); s1net.toml and ota1.toml
+# judge Magic's own netlists.
+OTA1_LEAVES := ota1_amp ota1_cmfb ota1_rst
 extracted: layout
 	signoff extract signoff/s1net.toml s1net
 	$(PYTHON) tools/merge_fingers.py build/extracted/s1net.spice build/layout/s1net_merged.spice
+	signoff extract signoff/ota1.toml $(OTA1_LEAVES)
+	for c in $(OTA1_LEAVES); do $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/layout/$${c}_merged.spice || exit 1; done

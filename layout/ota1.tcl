@@ -33,13 +33,14 @@ set NF_PAIR  30;  set L_PAIR 0.3; set W_PAIR 10.0 ;# XM1 XM2 300u/0.3, two piece
 set NF_SINK  195; set L_SINK 1.5 ;# XM3 XM4 390u/1.5, eight pieces each over four rows
 set NF_CASN  60;  set L_CASN 0.4 ;# XM5 XM6 120u/0.4
 set NF_SRC   24;  set L_SRC  0.5 ;# XM7..XM10 48u/0.5
-set NF_CASP  120; set L_CASP 0.4 ;# XM11 XM12 240u/0.4
+set NF_CASP  120; set L_CASP 0.4; set W_CASP 4.0 ;# XM11 XM12 480u/0.4 in 4 um fingers
 set NF_RF    2;   set L_RF   0.4 ;# XM13 4u/0.4
 set NF_RS    3;   set L_RS   1.5 ;# XM14 6u/1.5
 set NF_BT    32;  set L_BT   0.5 ;# XM15 XM20 64u/0.5
-set NF_BIN   4;   set L_BIN  0.5 ;# XM16 XM17 XM21 XM22 8u/0.5
+set NF_BIN   6;   set L_BIN  0.5 ;# XM16 XM17 XM21 XM22 12u/0.5
 set NF_MIR   16;  set L_MIR  1.0 ;# XM18 XM19 XM23 XM24 32u/1
 set C_CC     14.1                ;# XCC1 XCC2 cap_cmim 14.1 x 14.1
+set C_CD     14.1                ;# XCD (outp to outn) cap_cmim 14.1 x 14.1
 set C_CMFB   8.1                 ;# XCcp XCcn XCsp XCsn cap_cmim 8.1 x 8.1
 set W_TG     2.0;  set L_SW 0.13 ;# CMFB transmission gates 2u/0.13
 set W_RC     1.0                 ;# XRN XRP 1u/0.13
@@ -310,13 +311,15 @@ row $P $W [list [list $NF_TAIL $L_TAIL tail vbp VDD]] VDD
 # PMOS cascodes, A B B A
 set h [expr {$NF_CASP / 2}]
 set a [list $h $L_CASP outn vbcp s1]; set b [list $h $L_CASP outp vbcp s2]
-row $P $W [list $a $b $b $a] VDD 0.9 {outn s1 s2 outp}
+row $P $W_CASP [list $a $b $b $a] VDD 0.9 {outn s1 s2 outp}
 well
 channel
 # Cc on g1 and g2, right of the channel
 set xcap [expr {$::XC + 0.9 * [llength $::nets] + 12.0}]
 cap $C_CC $xcap 12.0 g1 VSS
 cap $C_CC $xcap 30.0 g2 VSS
+# the outputs' differential capacitor above them, its plates on the two output trunks
+cap $C_CD $xcap 48.0 outp outn
 finish {VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp} build/layout/ota1_amp.gds
 
 # ---------------------------------------------------------------------------------------------
