@@ -425,10 +425,12 @@ Failures met while drawing s1net (each from `signoff run signoff/s1net.toml` or 
   67.2 / 68.3 / 64.3), a0 64.5 / 63.1 / 65.5 dB; at the crossed corners pm 63.4 to 68.0 deg, a0 60.05 dB at ss
   85 C 1.08 V (the least). **Open: settling on the drawn cell.** settle 0.0768% at slow (schematic 0.0205%) and
   0.0754% at ss 85 C 1.08 V (schematic 0.0235%), against 0.05%: the extraction's loss is in settling, not in
-  margin, so qmod.toml keeps OTA1's schematic (signoff/pending, layout-ota1). Not yet analysed: which drawn node
-  (f1/f2 wiring, the cascode gates g1/g2, the sources' s1/s2 at 148 fF) slows the tail; the same diagnostic copies
-  as for the phase margin (one node's wiring removed at a time, settle bench at slow) are next, then the sinks in
-  fewer, wider fingers (with a local diode at that finger, since the bias cell's vbn diode also sets OTA2's sinks).
+  margin, so qmod.toml keeps OTA1's schematic (signoff/pending, layout-ota1). Diagnostic copies of the settle deck at slow
+  (plain ngspice, one node pair's extracted capacitances removed): without f1/f2's 0.0582%, without s1/s2's
+  0.0760%, without g1/g2's 0.1299% (worse: the boosters' speed against the main loop matters both ways). So the
+  folding nodes' wiring is most of the loss but not all of it. Next: the sinks in fewer, wider fingers (with a
+  local diode at that finger, since the bias cell's vbn diode also sets OTA2's sinks), and the boosters' Cc
+  re-tuned on the drawn cell.
 - **Open: no dummies, and the CMFB's capacitors are stacked, not in a common centroid.** The sinks' 195 fingers
   are odd: three rows of 24 + 24 and one of 25 + 26, a centroid off by a finger.
 
