@@ -336,8 +336,46 @@ unless a note says otherwise.
   mirrors 16u/2: 0.455 mV; pair 400 um: 0.444 mV; both: 0.405 mV; sinks 550u/2.1: 0.479 mV. None was run on the
   16-sample bench, and OTA1's share alone would not bring sample 8 under 3 mV. spice/ota1.spice's comments still
   give the pair gm/Id ~20 and the sinks' offset near 0.15 mV at the input (measured: 15.4 and 0.34 mV); the planted
-  cascode-length fault's patch holds those comment lines as its context, so the two change together. Next: split s1net's share among its
-  switch groups, find which charge survives the steering's chopping, mend it there.
+  cascode-length fault's patch holds those comment lines as its context, so the two change together. The split of
+  s1net's share on the joined netlist (next entry) found it small.
+- **s1net is not where the offset is; OTA1's amplifier is (open).** Scratch runs of the deck that signoff writes
+  (main 5f20324, s1net extracted with fingers joined, tt, directly in ngspice, one core each, ~290 s a run), with
+  the weighted copy of the kit's MOS mismatch library. Check: every weight at 1, seed 5 gives 5.6545 mV (CI's sample
+  5: 5.65 mV). No mismatch at all (typical models): offset_i / offset_q -0.081 / -0.168 mV (0.37 mV), the systematic
+  part. Seed 5: s1net's 84 transistors at weight 0, 5.614 mV; OTA1's devices alone on (s1net, bias, s2net, OTA2 at
+  0), 5.666 mV; ota1_amp alone, 5.670 mV (offset_q -2.78 mV; vgqp - vgqn at the end -2.17 mV). s1net's transistors
+  alone (OTA1 and the rest at 0), offset_i / offset_q in mV, seeds 1, 2, 3, 4, 8: -0.090 / -0.076, -0.119 / -0.157,
+  -0.274 / -0.281, -0.161 / -0.233, -0.065 / -0.075: against the systematic -0.081 / -0.168 and seed 5's +0.03 /
+  -0.03, s1net's mismatch moves an integrator by 0.19 mV at most (seed 3), 0.09 / 0.08 mV rms (I / Q) over the six
+  seeds, against 0.69 / 1.08 mV sigma in CI's 16 samples (the earlier split, per-finger netlist's sample 8, gave
+  s1net -1.11 / +1.54 mV; it was not rerun). By group, seed 3 (one group on, all else at 0): steering alone -0.273 /
+  -0.280 (all of s1net's share); reference, bootstrap and IF, bottom-plate, and reset with B's left-plate reset:
+  each within 4 uV of the typical-model run. Why: a charge reaches a virtual ground only through a switch on it
+  (capacitive coupling of a periodic node gives no net charge over an LO period); all of arrays A's and B's charge,
+  whatever its switch, alternates sign with the steering (A straight, B straight, A crossed, B crossed into each
+  integrator) and cancels over the four states; what is not chopped is the part of each steering switch's channel
+  charge that leaves by the array side at turn-off (drawn from the virtual ground at turn-on, so lost to it),
+  different for each of the four switches on a virtual ground. It is the switches' length draws: with the length and
+  width draws weighted 0, steering alone in seed 3 reads -0.081 / -0.162 (the systematic): the channel charge goes
+  with L, and the kit's 2 nm on L = 0.13 um is 1.5% of it. At ~0.1 mV rms it is not worth a change that costs the
+  switch pole (0.172 ns against 0.2) or the phase-2 order, and no change of s1net can bring seed 5 (5.67 mV from
+  OTA1 alone) under 3 mV, so s1net was not changed and no 16-sample attempt was run. What sets the worst sample,
+  seed 5, offset_q in mV against the systematic (one group of ota1_amp on): input pair -1.60, booster amplifiers
+  -0.58, folding sinks -0.48, sources +0.07, cascodes and tail -0.01 (sum -2.60, the whole -2.61). The pair's share
+  without its length and width draws (the same draws weighted 0): -0.54, so its length and width draws carry about
+  -1.06 mV here: the kit draws dl_mm (2 nm) once an instance whatever its width or fingers, so on one 300 um
+  instance of L = 0.3 um it is a W/L mismatch (0.67% a device) that does not shrink with area, only with L (or with
+  the pair as separately instanced units, each its own draw). Scratch sizes on seed 5 (the same deviates): pair
+  600u/0.6u (W/L kept): 3.75 mV (offset_q -1.83); with it the booster inputs 16u/1u and the sinks 780u/3u (W/L
+  kept): 2.76 mV (-0.35 / -1.34). These four times larger gates are OTA1's to weigh (the pair's capacitance is in
+  the settling budget; the sinks' ratio to the L = 1.5 um bias diode, phase margin and A0 would need OTA1's
+  benches); they are not in spice/ota1.spice. OTA1's offset also reaches the input multiplied by (3Cu + C_r)/3Cu,
+  1.28 (Q) and 1.35 (I) in seed 5 (offset against the virtual grounds' difference at the end), C_r the right plates'
+  other capacitance (~95 fF of wiring a node in the extraction, the four 32 um steering drains and the right-plate
+  switch): a cut of C_r changes every sample by the same few per cent, not enough. Not a cause, but a condition the
+  modulator does not have: with VREFP = VREFN the bench leaves B's right-plate step (vgb to the virtual ground, ~0.2
+  V) uncancelled, and the virtual grounds' common mode falls from 0.34 to 0.28 V (I) and 0.26 V (Q) over cycles 2 to
+  10 (seed 5); with B's right plates reset to vgcm instead (scratch only) seed 5 read 5.41 mV.
 
 ## Layout of the stage-1 network (layout/s1net.tcl, signoff/s1net.toml)
 
