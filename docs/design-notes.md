@@ -365,17 +365,20 @@ unless a note says otherwise.
   without its length and width draws (the same draws weighted 0): -0.54, so its length and width draws carry about
   -1.06 mV here: the kit draws dl_mm (2 nm) once an instance whatever its width or fingers, so on one 300 um
   instance of L = 0.3 um it is a W/L mismatch (0.67% a device) that does not shrink with area, only with L (or with
-  the pair as separately instanced units, each its own draw). Scratch sizes on seed 5 (the same deviates): pair
-  600u/0.6u (W/L kept): 3.75 mV (offset_q -1.83); with it the booster inputs 16u/1u and the sinks 780u/3u (W/L
-  kept): 2.76 mV (-0.35 / -1.34). These four times larger gates are OTA1's to weigh (the pair's capacitance is in
-  the settling budget; the sinks' ratio to the L = 1.5 um bias diode, phase margin and A0 would need OTA1's
-  benches); they are not in spice/ota1.spice. OTA1's offset also reaches the input multiplied by (3Cu + C_r)/3Cu,
-  1.28 (Q) and 1.35 (I) in seed 5 (offset against the virtual grounds' difference at the end), C_r the right plates'
-  other capacitance (~95 fF of wiring a node in the extraction, the four 32 um steering drains and the right-plate
-  switch): a cut of C_r changes every sample by the same few per cent, not enough. Not a cause, but a condition the
-  modulator does not have: with VREFP = VREFN the bench leaves B's right-plate step (vgb to the virtual ground, ~0.2
-  V) uncancelled, and the virtual grounds' common mode falls from 0.34 to 0.28 V (I) and 0.26 V (Q) over cycles 2 to
-  10 (seed 5); with B's right plates reset to vgcm instead (scratch only) seed 5 read 5.41 mV.
+  the pair as separately instanced units, each its own draw). Scratch sizes (the same deviates; weights all 1),
+  offset_mv in mV: pair 600u/0.6u (W/L kept): seed 5 3.75 (from 5.65), seed 3 2.48 (from 3.56); pair 600u/0.6u with
+  booster inputs 16u/1u: seed 5 3.55, seed 3 2.52; with the sinks 780u/3u as well: seed 5 2.76, seed 3 5.01
+  (offset_q +2.38 against +1.57: the sinks' change), and over seeds 1 to 8 0.59, 0.47, 5.01, 0.51, 2.76, 2.83, 2.92,
+  2.27 (runs of seeds 9 to 16 stopped once seed 3 failed): a larger gate cuts one draw and can raise another's
+  weight, so no size set is shown until it has run on all 16 samples. These gates are four times larger and OTA1's
+  to weigh (the pair's capacitance is in the settling budget; the sinks' ratio to the L = 1.5 um bias diode, phase
+  margin and A0 need OTA1's benches); none is in spice/ota1.spice. OTA1's offset also reaches the input multiplied
+  by (3Cu + C_r)/3Cu, 1.28 (Q) and 1.35 (I) in seed 5 (offset against the virtual grounds' difference at the end),
+  C_r the right plates' other capacitance (~95 fF of wiring a node in the extraction, the four 32 um steering drains
+  and the right-plate switch): a cut of C_r changes every sample by the same few per cent, not enough. Not a cause,
+  but a condition the modulator does not have: with VREFP = VREFN the bench leaves B's right-plate step (vgb to the
+  virtual ground, ~0.2 V) uncancelled, and the virtual grounds' common mode falls from 0.34 to 0.28 V (I) and 0.26 V
+  (Q) over cycles 2 to 10 (seed 5); with B's right plates reset to vgcm instead (scratch only) seed 5 read 5.41 mV.
 
 ## Layout of the stage-1 network (layout/s1net.tcl, signoff/s1net.toml)
 
