@@ -1,9 +1,9 @@
-* ota2: stage-2 integrator OTA, the ota1 topology (without its cascode boosters) scaled to 0.4 mA
+* ota2: stage-2 integrator OTA, the ota1 topology (without its cascode boosters) at 0.3 mA
 *
 * What it does: a PMOS input pair (virtual grounds at vgcm ~ 0.3 V) folds into NMOS sinks and
 * cascodes; PMOS cascoded sources load the outputs. The outputs' common mode is held at vcm by a
-* switched-capacitor CMFB (ota2_cmfb) that drives half of each PMOS source (node cmc); the other
-* half sits on vbp. The amplifier (ota2_amp), its CMFB network (ota2_cmfb) and its reset switches
+* switched-capacitor CMFB (ota2_cmfb) that drives the PMOS sources' gates (node cmc). The amplifier
+* (ota2_amp), its CMFB network (ota2_cmfb) and its reset switches
 * (ota2_rst) are three leaf cells, so that the stability bench can break both loops at the outputs and
 * each leaf is drawn and extracted on its own; ota2 is the level that joins them (the decks include
 * this file for it, and the sign-off lists the three leaves).
@@ -15,7 +15,8 @@
 *
 * Budget (slow corner unless said): A0 >= 50 dB, loop crossover >= 200 MHz in transfer (CF2 = 350 fF,
 * 400 fF of c1 and DAC a side), PM >= 65 deg in hold, transfer and reset; <= 0.4 mA (tail 200 uA,
-* 2 x 100 uA folded branches). Its offset is divided by the stage-1 gain, so the pair is small.
+* 2 x 50 uA folded branches: 0.27 to 0.31 mA). Its offset is divided by the stage-1 gain, so the pair is
+* small.
 
 .subckt ota2_amp VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp
 XM0 tail vbp VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=0 ad=0
@@ -23,38 +24,43 @@ XM0 tail vbp VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=0 ad=0
 XM1 f1 inp tail tail sg13_lv_pmos w=150u l=0.3u ng=30 as=0 ad=0
 * input pair, 100 uA each: W/L 500 for gm/Id ~20 (W/L 200 gave ~14 and A0 47.2 dB: A0 is gm1 times the
 * sink side's resistance); 45 um^2 (offset ~0.3 mV, divided by stage 1's gain); its ~0.25 pF against
-* CF2 = 350 fF keeps the transfer crossover above 200 MHz (W/L 670 with L = 0.8 um PMOS cascodes gave
+* CF2 = 350 fF keeps the transfer crossover near 200 MHz (W/L 670 with L = 0.8 um PMOS cascodes gave
 * 190 MHz at fast); n-well tied to the source (no body effect)
 XM2 f2 inn tail tail sg13_lv_pmos w=150u l=0.3u ng=30 as=0 ad=0
 * the pair's other half, same size
-XM3 f1 vbn VSS VSS sg13_lv_nmos w=120u l=1.5u ng=60 as=0 ad=0
-* folding sink 200 uA (100 pair + 100 branch): 20x the bias diode (2 um fingers); L = 1.5 um as the diode
-XM4 f2 vbn VSS VSS sg13_lv_nmos w=120u l=1.5u ng=60 as=0 ad=0
+XM3 f1 vbn VSS VSS sg13_lv_nmos w=90u l=1.5u ng=45 as=0 ad=0
+* folding sink 150 uA (100 pair + 50 branch): 15x the bias diode (2 um fingers); L = 1.5 um as the diode.
+* A0 is gm1 / (gds3 + gds1) times the cascode's gain: the sink's gds goes with its current and the pair's
+* gm with the pair's, so the branch is half the pair's current (200 uA sinks with 100 uA branches gave
+* 48.0 dB at ss 85 C 1.08 V, 48.4 dB at ff 85 C 1.08 V wcs). Cost: in a full slew the side whose pair
+* current exceeds its sink cuts its cascode off and its output rises on the branch's 40 to 50 uA only
+XM4 f2 vbn VSS VSS sg13_lv_nmos w=90u l=1.5u ng=45 as=0 ad=0
 * the other folding sink, same size
-XM5 outn vbcn f1 VSS sg13_lv_nmos w=60u l=0.6u ng=30 as=0 ad=0
-* NMOS cascode 100 uA: L = 0.6 um at the W/L of the L = 0.4 um bias diode (same Vgs) for gm ro ~20
-* (against ~18; the kit's NMOS gains little with L), its Cgs on f1 still far from ota2's phase margin
-XM6 outp vbcn f2 VSS sg13_lv_nmos w=60u l=0.6u ng=30 as=0 ad=0
+XM5 outn vbcn f1 VSS sg13_lv_nmos w=20u l=0.8u ng=10 as=0 ad=0
+* NMOS cascode 40 to 50 uA: narrow (2.5 uA/um at L = 0.8 um) so that its Vgs takes the folding node down
+* to 0.20 to 0.29 V (the sink's Vdsat is ~0.18 V) and leaves the cascode its own Vds; at 60 um, L = 0.6 um
+* it had 0.21 V against a Vdsat of 0.15 V at ff 85 C 1.08 V and gm/gds 15. L = 1.0 um at 26 um (+0.5 dB)
+* or 1.5 um at 30 um (+1.5 dB) loaded f1 with their gate: PM 61.5 and 50.0 deg at fast
+XM6 outp vbcn f2 VSS sg13_lv_nmos w=20u l=0.8u ng=10 as=0 ad=0
 * the other NMOS cascode, same size
-XM7 s1 vbp VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 as=0 ad=0
-* fixed half of the PMOS source, 50 uA at the bias density
-XM8 s2 vbp VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 as=0 ad=0
-* fixed half, other side
 XM9 s1 cmc VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 as=0 ad=0
-* CMFB half of the PMOS source, 50 uA: only half is steered, so the CM loop's gain and the gate load
-* on cmc stay moderate, and a wrong cmc at power-up moves the outputs' current by half at most
+* PMOS source 50 uA at cmc = vbp, all of it steered by the CMFB: the branch current it must supply
+* (the sink's less half the tail's: the difference of an NMOS and a PMOS mirror) moves by +-15 uA over
+* the corners, which a fixed half on vbp at 25 uA left outside the CMFB's range (outputs pinned at
+* 1.06 V at fast); steered whole, cmc sits 0 to 80 mV above vbp. Reset holds cmc at vbp
 XM10 s2 cmc VDD VDD sg13_lv_pmos w=20u l=0.5u ng=10 as=0 ad=0
-* CMFB half, other side
-XM11 outn vbcp s1 VDD sg13_lv_pmos w=120u l=0.6u ng=60 as=0 ad=0
-* PMOS cascode 100 uA: L = 0.6 um at the W/L of the L = 0.4 um bias diode (same Vsg), for gm ro (A0); L = 0.8 um
-* loaded the outputs enough to take the transfer crossover under 200 MHz at fast
-XM12 outp vbcp s2 VDD sg13_lv_pmos w=120u l=0.6u ng=60 as=0 ad=0
+* PMOS source, other side
+XM11 outn vbcp s1 VDD sg13_lv_pmos w=60u l=0.6u ng=30 as=0 ad=0
+* PMOS cascode 40 to 50 uA: L = 0.6 um at the W/L of the L = 0.4 um bias diode (same Vsg at the old 100 uA,
+* a little less now), gm ro ~80: the PMOS side's resistance is ~8x the NMOS side's
+XM12 outp vbcp s2 VDD sg13_lv_pmos w=60u l=0.6u ng=30 as=0 ad=0
 * the other PMOS cascode, same size
 .ends ota2_amp
 
 * Switched-capacitor CMFB: Cc (always on) from each output to cmc; Cs a side is charged to vcm - vbp in
 * phase 2 (transfer, when the outputs carry the least load) and laid across output-to-cmc in phase 1,
-* so cmc settles where the outputs' mean is vcm and cmc = vbp (the CMFB half matches the fixed half).
+* so the outputs' mean settles at vcm + (cmc - vbp): -5 to +90 mV from vcm, as the sources need cmc
+* 0 to 80 mV above vbp (ota2_amp).
 * Every switch sits near mid-rail (vcm, outputs, vbp ~ 0.43 to 0.77 V): transmission gates of
 * 2 um + 2 um, ~37 kohm at 0.54 V at slow (tool notes: 5 um + 5 um is 15 kohm): tau = 1.9 ns on Cs,
 * ~3.7 tau in a 7 ns phase; the CMFB needs no full settling per phase, only its average.

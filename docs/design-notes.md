@@ -76,6 +76,27 @@ unless a note says otherwise.
 - **OTA2 gain 47.2 to 47.7 dB against 50 dB.** Fix: input pair 60 -> 150 um (W/L 500) and L = 0.6 um cascodes
   (NMOS 60 um, PMOS 120 um), same current: 50.9 / 51.2 / 51.2 dB, PM 72.8 to 74.3 deg, crossover in transfer 209
   to 239 MHz (the plan's 200 MHz at fast is only just met).
+- **OTA2 gain 48.0 / 48.4 dB at ss 85 C and ff 85 C wcs, 1.08 V (crossed corners).** Operating points of the
+  ota2 bench's open-loop copy (scratch deck, ff 85 C 1.08 V wcs): the outputs' common mode is not the cause
+  (0.495 V against vcm 0.54 V; forcing it 50 or 100 mV higher gave +0.4 and +0.6 dB), nor the PMOS side
+  (cascode gm/gds 76, its side's resistance ~2.2 Mohm); the NMOS side is: folding node 0.28 V (sink Vds
+  0.28 V against Vdsat 0.18 V), cascode Vds 0.21 V against Vdsat 0.15 V and gm/gds 15, sink gm/gds 24, so that
+  side was ~0.14 Mohm. A0 is gm1 times the cascode's gain over (gds3 + gds1); the sink's gds goes with its
+  200 uA (pair 100 + branch 100). Tried (operating points; PM from the ota2 bench at fast): cascode L 1.0 /
+  1.5 um at 100 uA: +0.9 / +1.6 dB, short; branches 50 uA with a fixed source half on vbp: +2.8 dB, but the
+  CMFB ran out of range at fast and ff -40 C 1.32 V (cmc at 1.06 V, outputs pinned at 1.06 / 1.12 V): the branch
+  current is the difference of the NMOS sink and half the PMOS tail, which moves by about +-15 uA over the
+  corners; cascode L 1.5 um (30 um) or 1.0 um (26 um) at 50 uA: PM 50.0 / 61.5 deg at fast (their gate on f1).
+  Fix: sinks 150 uA (90 um), branches 50 uA with the whole PMOS source (20 um) on cmc (no fixed half), NMOS
+  cascodes 20 um / 0.8 um (the folding node 0.20 to 0.29 V, the rest to the cascode), PMOS cascodes 60 um. ota2
+  bench, schematic, `signoff sim`: a0_db 54.02 / 54.19 / 54.20 (tt / slow / fast), 51.28 / 51.19 / 54.43 /
+  56.58 (ff 85 C wcs / ss 85 C / ss -40 C bcs / ff -40 C 1.32 V); pm_deg 67.2 / 68.3 / 65.9 and 68.5 / 68.1 /
+  67.4 / 65.8; cmfb_pm_deg 79.8 or more; supply 276 to 307 uA (was ~400 uA, 416 uA at ff 85 C). Costs: transfer
+  crossover 191 MHz at fast (211 tt, 240 slow; was 209 to 239 MHz); in a full slew the side whose pair
+  current exceeds its sink cuts its cascode off and that output rises on the branch's 40 to 50 uA only (a
+  common-mode kick that the CMFB takes back). The bench's A0 copy still reads its outputs 60 to 140 mV below
+  vcm at 85 C (note "A0 read at the wrong common mode" below): with its outputs held at vcm (scratch operating point) the same circuit gives
+  52.1 dB at ff 85 C wcs and 51.4 dB at ss 85 C.
 - **Reset devices at the OTA level hid the leaves' layout (design review F10).** A listed parent hides its
   children's layout in the sign-off. Fix: the reset devices are leaf cells ota1_rst and ota2_rst; ota1 and ota2
   are levels of three leaves that the decks include, and the sign-off lists the six leaves (every ota1 figure at tt
