@@ -4,7 +4,7 @@
 * Phase 1 (ph1, ph1d high): c1's left plates sample the stage-1 output w1 (w1p on the p side, w1n on
 * the n side) through transmission gates that open at ph1d's fall; its right plates sit at vgcm
 * through NMOS that open first, at ph1's fall (bottom-plate sampling). The DAC's left plates go to
-* VREFN and its right plates to vgb = vgcm - vref/2 (code-free reset; its common-mode step cancels).
+* lcm = (VREFP + VREFN) / 2 and its right plates to vgcm (code-free reset, no common-mode step).
 * Phase 2 (ph2, ph2d high): c1's left plates of p and n are shorted together (TG on ph2d) and its
 * right plates go to vgp / vgn (NMOS on ph2), so the integrator takes c1 (w1p - w1n) / 2 a side:
 * w2 += (c1 / CF2) w1 differentially. DAC unit k's left plates take the reference of its bit (p side
@@ -14,7 +14,7 @@
 *
 * Ports: VDD VSS; w1p w1n the stage-1 outputs; vgp vgn the stage-2 OTA's inputs (vgp is its
 * inverting input, whose CF2 goes to outp); outp outn the stage-2 outputs w2; VREFP VREFN; vgcm;
-* vgb; ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb; the DAC selects dh[2:0] dhb[2:0] dl[2:0]
+* vgb (not used since the DAC resets to vgcm; the level above still wires it); ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb; the DAC selects dh[2:0] dhb[2:0] dl[2:0]
 * dlb[2:0].
 *
 * Budget (architecture sections 3 and 5; slow corner, cap wcs): unit 50 fF cap_cmim (5.72 x 5.72 um,
@@ -25,7 +25,7 @@
 * The sampling switch is a wide transmission gate, not a bootstrap (2 devices a side against ~10):
 * 24u/24u measures ~3.1 kohm at 0.54 V, slow (the kit's worst, mid-rail), so with the right-plate
 * NMOS tau = (3.1k + 0.5k) x ~0.34 pF = 1.2 ns, 0.3% left after the 7.0 ns of phase 1.
-* Device count: 36 MOS, 30 cap_cmim.
+* Device count: 42 MOS, 30 cap_cmim, 2 rppd.
 
 .subckt s2net VDD VSS w1p w1n vgp vgn outp outn VREFP VREFN vgcm vgb
 + ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db rst rstb
@@ -64,14 +64,29 @@ XCDN0 drn ldn0 cap_cmim w=5.72u l=5.72u     ; unit
 XCDN1 drn ldn1 cap_cmim w=5.72u l=5.72u     ; unit
 XCDN2 drn ldn2 cap_cmim w=5.72u l=5.72u     ; unit
 * === DAC: code-free reset in phase 1 =============================================================
-XMDLP0 ldp0 ph1d VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; 2.7 kohm at 0.34 V slow x 55 fF: 0.15 ns
-XMDLP1 ldp1 ph1d VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; as XMDLP0
-XMDLP2 ldp2 ph1d VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; as XMDLP0
-XMDLN0 ldn0 ph1d VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; as XMDLP0
-XMDLN1 ldn1 ph1d VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; as XMDLP0
-XMDLN2 ldn2 ph1d VREFN VSS sg13_lv_nmos w=1u l=0.13u ng=1  ; as XMDLP0
-XMRDP drp ph1 vgb VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; 870 ohm at 0.1 V slow x 0.17 pF: 0.15 ns
-XMRDN drn ph1 vgb VSS sg13_lv_nmos w=1u l=0.13u ng=1       ; as XMRDP
+* The six left plates go to lcm, the midpoint of VREFP and VREFN (vcm); the right plates go to vgcm. In
+* phase 2 the left plates step by +-vref/2 with no common-mode step, so the DAC pulls the virtual grounds'
+* common mode to vgcm itself. (The VREFN / vgb reset pulled it to vgb + vref/2, 39 mV above vgcm at
+* ss -40 C bcs, where vgcm - vgb is 161 mV; shorting each unit's p and n left plates without lcm left
+* their common mode floating: design notes, "The whole modulator".)
+XRLP VREFP lcm VSS rppd w=0.5u l=19.2u b=0                  ; 10 kohm: lcm = (VREFP + VREFN) / 2 by ratio
+XRLN lcm VREFN VSS rppd w=0.5u l=19.2u b=0                  ; 10 kohm (20 uA from VREFP to VREFN, 5 kohm out)
+* The left plates bring no net charge to lcm (in phase 2 one plate of each unit went to VREFP and the
+* other to VREFN); lcm only restores their common mode: 5 kohm x 0.33 pF = 1.7 ns, 4 tau in phase 1.
+XMDLP0 ldp0 ph1d lcm VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; TG at vcm (mid-rail): ~18 kohm at slow x 55 fF, 1 ns
+XMDLPP0 ldp0 ph1db lcm VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; PMOS half
+XMDLP1 ldp1 ph1d lcm VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; as XMDLP0
+XMDLPP1 ldp1 ph1db lcm VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; as XMDLPP0
+XMDLP2 ldp2 ph1d lcm VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; as XMDLP0
+XMDLPP2 ldp2 ph1db lcm VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; as XMDLPP0
+XMDLN0 ldn0 ph1d lcm VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; as XMDLP0
+XMDLNP0 ldn0 ph1db lcm VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; as XMDLPP0
+XMDLN1 ldn1 ph1d lcm VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; as XMDLP0
+XMDLNP1 ldn1 ph1db lcm VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; as XMDLPP0
+XMDLN2 ldn2 ph1d lcm VSS sg13_lv_nmos w=4u l=0.13u ng=1    ; as XMDLP0
+XMDLNP2 ldn2 ph1db lcm VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; as XMDLPP0
+XMRDP drp ph1 vgcm VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; ~1 kohm at 0.3 V slow x 0.17 pF: 0.17 ns
+XMRDN drn ph1 vgcm VSS sg13_lv_nmos w=2u l=0.13u ng=1      ; as XMRDP
 * === DAC: reference switches, phase 2 ============================================================
 XMDPH0 ldp0 dhb0 VREFP VDD sg13_lv_pmos w=4u l=0.13u ng=1  ; p side to VREFP on bit 1: 2.4 kohm slow x 55 fF
 XMDPL0 ldp0 dl0 VREFN VSS sg13_lv_nmos w=2u l=0.13u ng=1   ; p side to VREFN on bit 0: 1.35 kohm slow

@@ -298,6 +298,31 @@ unless a note says otherwise.
   mV. Not taken into the circuit this time: it misses the row, costs 20 uA an OTA2, and a whole-modulator run
   at slow was not made on it. Next attempts: hold vgb against the DAC's reset charge, give c1's left plates a
   defined common mode in phase 2, trim the short's gate injection (XMSHN/XMSHP).
+- **vg_cm at ss -40 C bcs: the DAC's reset level, not OTA2 (cause found).** Stage 2's grounds have no
+  common-mode feedback: they float with OTA2's outputs through CF2 in phase 1, and in phase 2 the charge that
+  each source brings sets their level; over a cycle only the DAC brings a defined one, pulling the grounds to
+  vgb + vref/2 (left plates VREFN to vcm, right plates vgb to the grounds). A scratch run of the mod_short deck
+  at ss -40 C bcs (direct ngspice, 72 cycles, levels read in cycles 60 and 61, circuit of main): vgcm 0.263 V,
+  vgcm - vgb 160.6 mV (vgb is 0.4 vgcm by a resistor ratio, exact only at vgcm = 0.333 V), so the DAC's level is
+  vgcm + 39 mV; the grounds sit at +37 mV through phase 2 and follow OTA2's outputs' common mode in phase 1
+  (+13 mV 1 ns in, +42 mV at the comparators' latch, +28 mV at the end); average +31.8 mV (vg_i2). OTA2 is not
+  the cause: the same run with the mended OTA2 (OTA notes) read 31.5 mV.
+  Attempt 1 (s2net): each DAC unit's p and n left plates shorted in phase 1 (one was at VREFP, the other at
+  VREFN, so they should meet at vcm), right plates to vgcm. mod_short, schematic, `signoff sim`: vg_cm 0.86 /
+  0.68 mV (I / Q stage 2) at fast, but -25.3 / -25.5 mV at ss -40 C bcs (sign_db 44.2 dB). Cause (scratch run
+  of that circuit): the shorted pairs float, and the right plates step from the grounds to vgcm after the left
+  plates are released, so the pairs sat 41 mV above vcm in phase 1 and the DAC no longer held any common mode:
+  the charge of the switches on those pairs accumulated from cycle to cycle until the weak paths (plate
+  parasitics) took it back.
+  Attempt 2, taken (s2net): the six left plates go in phase 1 to lcm, the midpoint of VREFP and VREFN (two
+  10 kohm rppd, 20 uA a channel from the references; 4 um + 4 um transmission gates at mid-rail), the right
+  plates to vgcm: the DAC now holds the grounds' common mode at vgcm, independent of vgb (s2net no longer uses
+  vgb). mod_short, schematic, `signoff sim`: ss -40 C bcs (sweeps/crossed.toml) vg_i2 / vg_q2 1.58 / 1.07 mV,
+  vg_shift_mv 9.14 mV (now stage 1's, 9.14 mV), sign_db 46.2 dB, 4.15 mW; fast (signoff/qmod.toml) vg_i2 / vg_q2
+  17.5 / 17.3 mV, vg_shift_mv 17.5 mV (stage 1 -5.6 / -6.1 mV), sign_db 34.7 dB (46.3 dB with attempt 1; the
+  mirror is 4.0 mV against 1.0), 6.05 mW. Open: what holds the grounds 17.5 mV high at fast (OTA2's outputs sit
+  ~90 mV above vcm there, and the grounds follow them through CF2 in phase 1), and the 256-cycle mod bench
+  (the locked vg_cm row) was not run on this circuit.
 - **The settle bench's final value was off.** The two runs (normal phase 2, and phase 2 held 65 ns) have reset
   cycles of different lengths, and the value before the step differed by 38 mV; taking both steps from the
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with
