@@ -318,11 +318,12 @@ unless a note says otherwise.
   10 kohm rppd, 20 uA a channel from the references; 4 um + 4 um transmission gates at mid-rail), the right
   plates to vgcm: the DAC now holds the grounds' common mode at vgcm, independent of vgb (s2net no longer uses
   vgb). mod_short, schematic, `signoff sim`: ss -40 C bcs (sweeps/crossed.toml) vg_i2 / vg_q2 1.58 / 1.07 mV,
-  vg_shift_mv 9.14 mV (now stage 1's, 9.14 mV), sign_db 46.2 dB, 4.15 mW; fast (signoff/qmod.toml) vg_i2 / vg_q2
-  17.5 / 17.3 mV, vg_shift_mv 17.5 mV (stage 1 -5.6 / -6.1 mV), sign_db 34.7 dB (46.3 dB with attempt 1; the
-  mirror is 4.0 mV against 1.0), 6.05 mW. Open: what holds the grounds 17.5 mV high at fast (OTA2's outputs sit
-  ~90 mV above vcm there, and the grounds follow them through CF2 in phase 1), and the 256-cycle mod bench
-  (the locked vg_cm row) was not run on this circuit.
+  vg_shift_mv 9.14 mV (stage 1's 9.14 / 8.83 mV is now the larger), sign_db 46.2 dB, 4.15 mW; at the locked
+  corners (signoff/qmod.toml) vg_i2 / vg_q2 9.63 / 9.37 mV at tt, 0.12 / -0.58 mV at slow, 17.5 / 17.3 mV at
+  fast, vg_shift_mv 9.63 / 0.58 / 17.5 mV, sign_db 43.2 / 33.6 / 34.7 dB (46.3 dB at fast with attempt 1), 5.11
+  / 4.19 / 6.05 mW. Open: what holds stage 2's grounds 10 to 18 mV high at tt and fast (it follows OTA2's
+  outputs' offset from vcm: about +50 / -4 / +90 mV at tt / slow / fast in the ota2 bench's transient copy);
+  the 256-cycle mod bench (the locked vg_cm row) was not run on this circuit.
 - **The settle bench's final value was off.** The two runs (normal phase 2, and phase 2 held 65 ns) have reset
   cycles of different lengths, and the value before the step differed by 38 mV; taking both steps from the
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with
@@ -453,6 +454,9 @@ extracted, the rest schematic). What failed (figures from that run):
   the two hot, low-supply corners against 50 dB. Not yet analysed device by device; the likely reading is
   headroom: at 1.08 V and 85 C a device of the boosted cascode stack (the booster's tail, already in triode at
   slow, or a cascode) leaves saturation. To mend with the OTA1 layout (next).
+- **OTA2 at hot, low supply: mended** (OTA notes, "OTA2 gain 48.0 / 48.4 dB"): ota2 a0_db 51.28 dB at ff 85 C
+  1.08 V wcs and 51.19 dB at ss 85 C 1.08 V (ota2 bench, schematic). vg_cm at ss -40 C bcs: mended in s2net
+  (whole-modulator notes, "vg_cm at ss -40 C bcs"): 9.14 mV (mod_short, schematic).
 - **Settling at hot, low supply (open).** settle 0.079% at ff 85 C 1.08 V and 0.105% at ss 85 C 1.08 V against
   0.05% (tail_pct 0.12 and 0.17%: still moving at the end of phase 2, the gain collapse above); 0.0054% at ss -40 C
   bcs and 0.032% at ff -40 C 1.32 V.
