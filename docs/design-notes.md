@@ -324,6 +324,16 @@ unless a note says otherwise.
   / 4.19 / 6.05 mW. Open: what holds stage 2's grounds 10 to 18 mV high at tt and fast (it follows OTA2's
   outputs' offset from vcm: about +50 / -4 / +90 mV at tt / slow / fast in the ota2 bench's transient copy);
   the 256-cycle mod bench (the locked vg_cm row) was not run on this circuit.
+  Reading of the fast residual (scratch run of attempt 2 at fast, cycle 60): the grounds sit +26 mV through
+  phase 2 and the DAC's left plates and lcm are at vcm when the right plates open; c1's shorted left plates
+  rise 14 mV more than the grounds at the start of phase 2, and in steady state the DAC must return c1's
+  charge, so the grounds end at about (c1 / DAC) x 14 mV = +23 mV. Attempt 3, not taken: the short opens on
+  ph2 before c1's right plates leave the grounds on ph2d (so that its channel charge would return through c1):
+  mod_short vg_i2 / vg_q2 0.32 / -0.21 mV at ss -40 C bcs (sign_db 42.9 dB) but 19.7 / 19.4 mV at fast (was
+  17.5). Three attempts made; the row is met at both corners by attempt 2, the fast residual is open.
+  sign_db in the 64-cycle record: main's circuit at slow (same deck, direct ngspice) 45.1 dB, vg_i2 17.0 mV;
+  attempt 2 at slow 33.6 dB (mirror 4.5 against 1.2 mV, offset 1.8 against 0.2 mV); not analysed (the record
+  is 64 cycles; the 256-cycle mod bench was not run).
 - **The settle bench's final value was off.** The two runs (normal phase 2, and phase 2 held 65 ns) have reset
   cycles of different lengths, and the value before the step differed by 38 mV; taking both steps from the
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with
