@@ -76,6 +76,27 @@ unless a note says otherwise.
 - **OTA2 gain 47.2 to 47.7 dB against 50 dB.** Fix: input pair 60 -> 150 um (W/L 500) and L = 0.6 um cascodes
   (NMOS 60 um, PMOS 120 um), same current: 50.9 / 51.2 / 51.2 dB, PM 72.8 to 74.3 deg, crossover in transfer 209
   to 239 MHz (the plan's 200 MHz at fast is only just met).
+- **OTA2 gain 48.0 / 48.4 dB at ss 85 C and ff 85 C wcs, 1.08 V (crossed corners).** Operating points of the
+  ota2 bench's open-loop copy (scratch deck, ff 85 C 1.08 V wcs): the outputs' common mode is not the cause
+  (0.495 V against vcm 0.54 V; forcing it 50 or 100 mV higher gave +0.4 and +0.6 dB), nor the PMOS side
+  (cascode gm/gds 76, its side's resistance ~2.2 Mohm); the NMOS side is: folding node 0.28 V (sink Vds
+  0.28 V against Vdsat 0.18 V), cascode Vds 0.21 V against Vdsat 0.15 V and gm/gds 15, sink gm/gds 24, so that
+  side was ~0.14 Mohm. A0 is gm1 times the cascode's gain over (gds3 + gds1); the sink's gds goes with its
+  200 uA (pair 100 + branch 100). Tried (operating points; PM from the ota2 bench at fast): cascode L 1.0 /
+  1.5 um at 100 uA: +0.9 / +1.6 dB, short; branches 50 uA with a fixed source half on vbp: +2.8 dB, but the
+  CMFB ran out of range at fast and ff -40 C 1.32 V (cmc at 1.06 V, outputs pinned at 1.06 / 1.12 V): the branch
+  current is the difference of the NMOS sink and half the PMOS tail, which moves by about +-15 uA over the
+  corners; cascode L 1.5 um (30 um) or 1.0 um (26 um) at 50 uA: PM 50.0 / 61.5 deg at fast (their gate on f1).
+  Fix: sinks 150 uA (90 um), branches 50 uA with the whole PMOS source (20 um) on cmc (no fixed half), NMOS
+  cascodes 20 um / 0.8 um (the folding node 0.20 to 0.29 V, the rest to the cascode), PMOS cascodes 60 um. ota2
+  bench, schematic, `signoff sim`: a0_db 54.02 / 54.19 / 54.20 (tt / slow / fast), 51.28 / 51.19 / 54.43 /
+  56.58 (ff 85 C wcs / ss 85 C / ss -40 C bcs / ff -40 C 1.32 V); pm_deg 67.2 / 68.3 / 65.9 and 68.5 / 68.1 /
+  67.4 / 65.8; cmfb_pm_deg 79.8 or more; supply 276 to 307 uA (was ~400 uA, 416 uA at ff 85 C). Costs: transfer
+  crossover 191 MHz at fast (211 tt, 240 slow; was 209 to 239 MHz); in a full slew the side whose pair
+  current exceeds its sink cuts its cascode off and that output rises on the branch's 40 to 50 uA only (a
+  common-mode kick that the CMFB takes back). The bench's A0 copy still reads its outputs 60 to 140 mV below
+  vcm at 85 C (note "A0 read at the wrong common mode" below): with its outputs held at vcm (scratch operating point) the same circuit gives
+  52.1 dB at ff 85 C wcs and 51.4 dB at ss 85 C.
 - **Reset devices at the OTA level hid the leaves' layout (design review F10).** A listed parent hides its
   children's layout in the sign-off. Fix: the reset devices are leaf cells ota1_rst and ota2_rst; ota1 and ota2
   are levels of three leaves that the decks include, and the sign-off lists the six leaves (every ota1 figure at tt
@@ -302,6 +323,42 @@ unless a note says otherwise.
   mV. Not taken into the circuit this time: it misses the row, costs 20 uA an OTA2, and a whole-modulator run
   at slow was not made on it. Next attempts: hold vgb against the DAC's reset charge, give c1's left plates a
   defined common mode in phase 2, trim the short's gate injection (XMSHN/XMSHP).
+- **vg_cm at ss -40 C bcs: the DAC's reset level, not OTA2 (cause found).** Stage 2's grounds have no
+  common-mode feedback: they float with OTA2's outputs through CF2 in phase 1, and in phase 2 the charge that
+  each source brings sets their level; over a cycle only the DAC brings a defined one, pulling the grounds to
+  vgb + vref/2 (left plates VREFN to vcm, right plates vgb to the grounds). A scratch run of the mod_short deck
+  at ss -40 C bcs (direct ngspice, 72 cycles, levels read in cycles 60 and 61, circuit of main): vgcm 0.263 V,
+  vgcm - vgb 160.6 mV (vgb is 0.4 vgcm by a resistor ratio, exact only at vgcm = 0.333 V), so the DAC's level is
+  vgcm + 39 mV; the grounds sit at +37 mV through phase 2 and follow OTA2's outputs' common mode in phase 1
+  (+13 mV 1 ns in, +42 mV at the comparators' latch, +28 mV at the end); average +31.8 mV (vg_i2). OTA2 is not
+  the cause: the same run with the mended OTA2 (OTA notes) read 31.5 mV.
+  Attempt 1 (s2net): each DAC unit's p and n left plates shorted in phase 1 (one was at VREFP, the other at
+  VREFN, so they should meet at vcm), right plates to vgcm. mod_short, schematic, `signoff sim`: vg_cm 0.86 /
+  0.68 mV (I / Q stage 2) at fast, but -25.3 / -25.5 mV at ss -40 C bcs (sign_db 44.2 dB). Cause (scratch run
+  of that circuit): the shorted pairs float, and the right plates step from the grounds to vgcm after the left
+  plates are released, so the pairs sat 41 mV above vcm in phase 1 and the DAC no longer held any common mode:
+  the charge of the switches on those pairs accumulated from cycle to cycle until the weak paths (plate
+  parasitics) took it back.
+  Attempt 2, taken (s2net): the six left plates go in phase 1 to lcm, the midpoint of VREFP and VREFN (two
+  10 kohm rppd, 20 uA a channel from the references; 4 um + 4 um transmission gates at mid-rail), the right
+  plates to vgcm: the DAC now holds the grounds' common mode at vgcm, independent of vgb (s2net no longer uses
+  vgb). mod_short, schematic, `signoff sim`: ss -40 C bcs (sweeps/crossed.toml) vg_i2 / vg_q2 1.58 / 1.07 mV,
+  vg_shift_mv 9.14 mV (stage 1's 9.14 / 8.83 mV is now the larger), sign_db 46.2 dB, 4.15 mW; at the locked
+  corners (signoff/qmod.toml) vg_i2 / vg_q2 9.63 / 9.37 mV at tt, 0.12 / -0.58 mV at slow, 17.5 / 17.3 mV at
+  fast, vg_shift_mv 9.63 / 0.58 / 17.5 mV, sign_db 43.2 / 33.6 / 34.7 dB (46.3 dB at fast with attempt 1), 5.11
+  / 4.19 / 6.05 mW. Open: what holds stage 2's grounds 10 to 18 mV high at tt and fast (it follows OTA2's
+  outputs' offset from vcm: about +50 / -4 / +90 mV at tt / slow / fast in the ota2 bench's transient copy);
+  the 256-cycle mod bench (the locked vg_cm row) was not run on this circuit.
+  Reading of the fast residual (scratch run of attempt 2 at fast, cycle 60): the grounds sit +26 mV through
+  phase 2 and the DAC's left plates and lcm are at vcm when the right plates open; c1's shorted left plates
+  rise 14 mV more than the grounds at the start of phase 2, and in steady state the DAC must return c1's
+  charge, so the grounds end at about (c1 / DAC) x 14 mV = +23 mV. Attempt 3, not taken: the short opens on
+  ph2 before c1's right plates leave the grounds on ph2d (so that its channel charge would return through c1):
+  mod_short vg_i2 / vg_q2 0.32 / -0.21 mV at ss -40 C bcs (sign_db 42.9 dB) but 19.7 / 19.4 mV at fast (was
+  17.5). Three attempts made; the row is met at both corners by attempt 2, the fast residual is open.
+  sign_db in the 64-cycle record: main's circuit at slow (same deck, direct ngspice) 45.1 dB, vg_i2 17.0 mV;
+  attempt 2 at slow 33.6 dB (mirror 4.5 against 1.2 mV, offset 1.8 against 0.2 mV); not analysed (the record
+  is 64 cycles; the 256-cycle mod bench was not run).
 - **The settle bench's final value was off.** The two runs (normal phase 2, and phase 2 held 65 ns) have reset
   cycles of different lengths, and the value before the step differed by 38 mV; taking both steps from the
   first run's value read 13.9%. Fix: each run's step from its own value before it: 0.70% at slow with
@@ -481,16 +538,16 @@ Each block's shortest bench at ss -40 C 1.08 V with bcs passives, ff 85 C 1.08 V
 and ff -40 C 1.32 V (typical passives for the last two), once, outside CI, on the circuit of this commit (s1net
 extracted, the rest schematic). What failed (figures from that run):
 
-- **Hot at 1.08 V: OTA1's gain collapses at ff (OTA1 mended; OTA2 open).** ota1 a0_db 24.9 dB at ff 85 C 1.08 V (PM 101 deg), 57.9 dB
+- **Hot at 1.08 V: OTA1's gain collapses at ff (mended, OTA1 and OTA2).** ota1 a0_db 24.9 dB at ff 85 C 1.08 V (PM 101 deg), 57.9 dB
   at ss 85 C 1.08 V, against 60 dB; 61.6 dB at ss -40 C and 66.5 dB at ff -40 C 1.32 V. ota2 48.4 and 48.0 dB at
-  the two hot, low-supply corners against 50 dB. Not yet analysed device by device; the likely reading is
-  headroom: at 1.08 V and 85 C a device of the boosted cascode stack (the booster's tail, already in triode at
-  slow, or a cascode) leaves saturation. To mend with the OTA1 layout (next).
+  the two hot, low-supply corners against 50 dB (the run of docs/crossed-corners.md before these mends).
   OTA1, analysed device by device (OTAs and bias): at ff the bench's 1 Gohm common-mode law lost to 0.3 nA of
   leakage on cmc (10 Mohm now: 59.97 dB on the old sizes); at ss the PMOS sources at the edge of saturation and a
   booster tail in triode (PMOS cascodes 480 um, booster inputs 12 um): ota1 a0 60.05 / 61.6 dB at ss / ff 85 C
   1.08 V, 63.4 / 68.0 dB at ss -40 C bcs / ff -40 C 1.32 V, pm 63.4 to 68.0 deg (ota1 bench, OTA1 extracted).
-
+- **OTA2 at hot, low supply: mended** (OTA notes, "OTA2 gain 48.0 / 48.4 dB"): ota2 a0_db 51.28 dB at ff 85 C
+  1.08 V wcs and 51.19 dB at ss 85 C 1.08 V (ota2 bench, schematic). vg_cm at ss -40 C bcs: mended in s2net
+  (whole-modulator notes, "vg_cm at ss -40 C bcs"): 9.14 mV (mod_short, schematic).
 - **Settling at hot, low supply (open).** settle 0.079% at ff 85 C 1.08 V and 0.105% at ss 85 C 1.08 V against
   0.05% (tail_pct 0.12 and 0.17%: still moving at the end of phase 2, the gain collapse above); 0.0054% at ss -40 C
   bcs and 0.032% at ff -40 C 1.32 V.
