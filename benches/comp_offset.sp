@@ -29,7 +29,7 @@ comp_offset: input-referred offset of the three quantizer comparators of one cha
 * --- OPTIONS ---
 * reltol 1e-4: an offset read to 0.03 mV at the 0.3 V of the comparator's inputs
 .options method=gear reltol=1e-4
-* the sparse solver, not the configuration's KLU: with KLU the operating point of mismatch sample 5 at slow failed
+* the sparse solver, as the configuration's (asked here too): with KLU the operating point of mismatch sample 5 at slow failed
 * ('timestep too small' on vdd at the initial point); with Sparse it converges and every sample reads as before
 .options sparse
 

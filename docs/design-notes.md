@@ -200,6 +200,15 @@ unless a note says otherwise.
   (a device evaluation that fails at one bias, most likely, since a smaller step never helps). Fix: gear
   integration with reltol = 1e-3 (the faster of the two that passed: 10 cycles at slow in 2 min 19 s against
   3 min 16 s with trtol = 1). Open: the cause; the run time (R10) is over the plan's 40 minutes a corner.
+- **KLU stopped the whole-modulator run at slow at its first comparator decision.** With this commit's OTA1
+  (PMOS cascodes 480 um, booster inputs 12 um, 0.3 pF across the outputs), OTA2 (50 uA branches) and stage-2 DAC
+  (reset to the references' midpoint), the mod bench at slow (CI on a fresh clone, 2026-12-21 13:07) stopped with
+  'timestep too small' on vdd 3.83 ns in, while the tt and fast runs went on. Scratch copies of that deck, 15 ns,
+  directly in ngspice: the same stop with the deck as written; no stop with any one of the three blocks put back
+  to its previous netlist, nor with the sparse solver in place of KLU (the same circuit). A failure that any small
+  change of the circuit moves is the solver's, as before (comp_offset's sample 5 under KLU). Fix: no bench of
+  qmod.toml or sweeps/crossed.toml uses KLU (its saving is in the matrix factoring, a few per cent of a run); the
+  settle bench's own runs keep it.
 - **Every whole-modulator run simulated twice** (design review F1). signoff runs a deck as `ngspice -b`, where
   a `.control` block's `run` simulates and the dot `.tran` line is simulated again after the block; dot `.meas`
   lines are then evaluated a second time, and a `param` measure prints 'failed'. Fix: the mod, mod_short and
