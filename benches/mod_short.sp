@@ -5,7 +5,8 @@ qmod whole modulator on transistors, short check: -6 dBFS IF tone at 0.29 fs, 8 
 * the figures are the mod bench's, with tools/spectrum.py at +0.04 fs.
 
 * --- OPTIONS ----------------------------------------------------------------------------------------
-* Solver options come from the sign-off configuration (signoff/qmod.toml, [spice]).
+* Solver options come from the sign-off configuration (signoff/qmod.toml, [spice]); the control block makes a
+* run that stops short again once with KLU.
 
 * --- PARAMETERS (the tone and the length; the rest is the shared fixture) ----------------------------
 .param fin = 0.29
@@ -15,6 +16,21 @@ qmod whole modulator on transistors, short check: -6 dBFS IF tone at 0.29 fs, 8 
 * --- CONTROL ----------------------------------------------------------------------------------------
 .control
 tran 1n $&tstop 0 1n
+* A run that stops short of the record ('timestep too small' on vdd at a comparator decision, under one solver
+* and not the other: docs/design-notes.md, "KLU stopped the whole-modulator run") is made again once with KLU;
+* a run still short gives no figure at all (never the zeros of a short record).
+let t_end = time[length(time) - 1]
+if t_end lt 0.999 * $&tstop
+  echo "solver: the run stopped at $&t_end s under the sparse solver; made again with KLU"
+  reset
+  option klu
+  tran 1n $&tstop 0 1n
+end
+let t_end = time[length(time) - 1]
+if t_end lt 0.999 * $&tstop
+  echo "solver: the run stopped at $&t_end s under KLU too; no figures"
+  quit
+end
 * power delivered by every supply and reference input, averaged over the record
 let pw = -(v(vdd_s) * i(vdd) + v(vrefp_s) * i(vrefp) + v(vrefn_s) * i(vrefn) + v(vcm_s) * i(vcm)) + v(ibias) * 10e-6
 meas tran power_w avg pw from=$&rec0 to=$&rec1
