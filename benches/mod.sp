@@ -22,7 +22,7 @@ qmod whole modulator on transistors: -6 dBFS IF tone at 0.257169 fs, 8 warm-up a
 .control
 tran 1n $&tstop 0 1n
 * A run that stops short of the record ('timestep too small' on vdd at a comparator decision, under one solver
-* and not the other: docs/design-notes.md, "KLU stopped the whole-modulator run") is made again once with KLU;
+* and not the other: docs/design-notes.md, "The whole-modulator run stopped short") is made again once with KLU;
 * a run still short gives no figure at all (never the zeros of a short record).
 let t_end = time[length(time) - 1]
 if t_end lt 0.999 * $&tstop

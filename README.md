@@ -10,8 +10,9 @@ Every analog block is on transistors and the sequencer is the kit's standard cel
 the core) is drawn in Magic from the kit's device generators (docs/s1net_layout.png), DRC-clean and LVS-matched, and
 every bench simulates its capacitance-only extraction (with each transistor's fingers joined back into one device).
 OTA1 is drawn too (docs/ota1_layout.png) and signed off on its own (DRC, LVS, DC gain on its extraction), but the
-modulator's benches still simulate OTA1's schematic: its drawn amplifier misses the phase-margin row by 1 to 2
-degrees. The model is not built (signoff/pending lists every open item).
+modulator's benches still simulate OTA1's schematic: with its drawn cells the stage-1 step settles to 0.077% at
+slow against 0.05%. The stage-1 offset over mismatch misses its row, and the model is not built (signoff/pending
+lists every open item).
 
 ## Block diagram
 
@@ -39,56 +40,52 @@ degrees. The model is not built (signoff/pending lists every open item).
 
 ## Results
 
-Figures of CI's run on a fresh clone (.ci/run on this machine's eight cores, started 2026-12-21 08:48 on commit
-e8a1625, 53 minutes in all: `signoff run` on signoff/ota1.toml, qmod.toml and s1net.toml, which ended SIGNOFF PASS,
-OPEN and PASS; their spec/values.csv and the benches' logs). The commits after it changed documents, comments and
-the `demo` target, and moved the drawing helpers that both layout scripts used into layout/draw.tcl (and the
-picture recipe into one Makefile function); on a fresh clone of that commit `make netlists layout extracted test`
-and `signoff run` on s1net.toml and ota1.toml passed (SIGNOFF PASS both), and all four drawn cells' extractions
-and s1net's joined netlist were byte-identical to those of the CI run, so qmod.toml's benches see the same netlists;
-the whole .ci/run was not rerun on it. "ext" marks a figure simulated with the extracted s1net (capacitance-only extraction of the
-drawn layout, fingers joined) and the other blocks from their schematics (transistors, estimated wire loads); "sch" a
-figure with no s1net in its bench; "layout" a drawn cell's own extraction. The model is not built. Pending rows are on
-signoff/pending with their reasons.
+Figures of CI's run on a fresh clone (.ci/run on this machine's eight cores, started 2026-12-21 14:30 on commit
+b30e139: `signoff run` on signoff/ota1.toml ended SIGNOFF PASS; of qmod.toml every bench but the whole-modulator runs
+had ended when this was written, and those three runs (over an hour a corner) had not, so the mod rows below are
+not measured on this circuit and s1net.toml's run (its circuit unchanged) is not yet on record; the benches' logs). The commits after it change documents and comments only. "ext" marks
+a figure simulated with the extracted s1net (capacitance-only extraction of the drawn layout, fingers joined) and
+the other blocks from their schematics (transistors); "sch" a figure with no s1net in its bench; "layout" a drawn
+cell's own extraction. The model is not built. Pending rows are on signoff/pending with their reasons.
 
 | Row | Bench | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | 70.7 | 88.5 | 72.3 | ext | met |
-| power: whole-modulator power at tt (mW) | mod | <= 10 | 5.31 | - | - | ext | met (4.36 mW at slow, 6.28 at fast) |
-| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | 18.7 | 17.6 | 22.4 | ext | met (32.2 mV at the crossed corner ss -40 C bcs: pending) |
-| settle: stage-1 step error at the end of phase 2 (%) | settle | <= 0.05 | - | 0.0362 | - | ext | met |
+| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | - | - | - | ext | not measured on this circuit (the CI run had not ended) |
+| power: whole-modulator power at tt (mW) | mod | <= 10 | - | - | - | ext | not measured on this circuit |
+| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | - | - | - | ext | not measured on this circuit (9.14 mV at ss -40 C bcs in mod_short, 17.5 mV at fast: `signoff sim`, schematic) |
+| settle: stage-1 step error at the end of phase 2 (%) | settle | <= 0.05 | - | 0.0192 | - | ext | met (0.0768% with OTA1's drawn cells: pending, layout-ota1) |
 | dac_in_time: phase 1 left when the DAC code reaches the drivers (ns) | settle | >= 0 | - | 3.43 | - | ext | met |
-| ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 62.8 | 62.3 | 61.6 | sch | met |
-| ota1_cmfb_pm (deg) | ota1 | >= 60 | 87.0 | 88.3 | 89.1 | sch | met |
-| ota1_a0: OTA1 DC gain (dB) | ota1 | >= 60 | 62.8 | 61.7 | 63.3 | sch | met |
-| ota1_a0 on the drawn OTA1 (dB) | a0 (ota1.toml) | >= 60 | 63.0 | 61.8 | 63.6 | layout | met |
-| ota2_pm (deg) | ota2 | >= 60 | 74.3 | 72.8 | 73.3 | sch | met |
-| ota2_cmfb_pm (deg) | ota2 | >= 60 | 100.9 | 98.2 | 99.0 | sch | met |
-| ota2_a0: OTA2 DC gain (dB) | ota2 | >= 50 | 50.9 | 51.2 | 51.2 | sch | met |
-| comp_decision: comparator decision at 1 mV through its front end (ns) | comp | <= 1.0 | - | 0.798 | - | sch | met |
+| ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 67.2 | 68.3 | 64.3 | sch | met (65.2 / 66.4 / 62.5 with the drawn cells, `signoff sim`) |
+| ota1_cmfb_pm (deg) | ota1 | >= 60 | 83.8 | 87.9 | 86.2 | sch | met |
+| ota1_a0: OTA1 DC gain (dB) | ota1 | >= 60 | 64.5 | 63.1 | 65.5 | sch | met |
+| ota1_a0 on the drawn OTA1 (dB) | a0 (ota1.toml) | >= 60 | 64.7 | 63.3 | 65.6 | layout | met |
+| ota2_pm (deg) | ota2 | >= 60 | 67.2 | 68.3 | 65.9 | sch | met |
+| ota2_cmfb_pm (deg) | ota2 | >= 60 | 82.2 | 81.4 | 83.4 | sch | met |
+| ota2_a0: OTA2 DC gain (dB) | ota2 | >= 50 | 54.0 | 54.2 | 54.2 | sch | met |
+| comp_decision: comparator decision at 1 mV through its front end (ns) | comp | <= 1.0 | - | 0.803 | - | sch | met |
 | comp_offset, comp_offset_lo, comp_offset_hi: comparator offset sigma, 16 mismatch samples (mV) | comp_offset | <= 10 | - | 3.3 / 6.7 / 5.4 | - | sch | met |
 | comp_offset_worst: largest comparator offset in any sample (mV) | comp_offset | <= 30 | - | 16.0 | - | sch | met |
 | switch_pole: reference-plus-steering switch pole (ns) | switch | <= 0.2 | 0.087 | 0.172 | 0.061 | ext | met |
 | boot_stress: largest voltage across a bootstrap or IF-switch device's terminals (V) | switch | <= 1.65 | 1.48 | 1.34 | 1.55 | ext | met (row at fast) |
-| s1_offset: stage-1 unchopped offset, input-referred, worst of 16 mismatch samples (mV) | s1_offset | <= 3 | 5.65 | - | - | ext | pending (four samples over 3 mV) |
-| s1_iq_gain: stage-1 I/Q gain mismatch, worst of 16 samples (%) | s1_offset | <= 1 | 0.141 | - | - | ext | met |
+| s1_offset: stage-1 unchopped offset, input-referred, worst of 16 mismatch samples (mV) | s1_offset | <= 3 | 4.99 | - | - | ext | pending (four samples over 3 mV) |
+| s1_iq_gain: stage-1 I/Q gain mismatch, worst of 16 samples (%) | s1_offset | <= 1 | 0.122 | - | - | ext | met |
 | track_tau: IF tracking time constant of array A (ns) | track (s1net.toml) | <= 0.9 | 0.698 | 0.883 | 0.616 | layout | met |
 | s1net drc, lvs: zero DRC errors, LVS match (netgen) | s1net.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, track_tau, the layout fault caught); 59,243 um^2 |
-| ota1 drc, lvs (ota1_amp, ota1_cmfb, ota1_rst) | ota1.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, ota1_a0); 22,869 + 1,528 + 306 um^2 |
+| ota1 drc, lvs (ota1_amp, ota1_cmfb, ota1_rst) | ota1.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, ota1_a0); 23,344 + 1,528 + 306 um^2 |
 | sndr, irr, offset, agree, seq_bench, seq_reset, seq_route, seq_slack | model, seq, flow | locked | - | - | - | - | pending: not built |
 
-mod at tt: amplitude 0.20021 V (-6.01 dBFS), mirror 0.000058 V, the tone fit's DC 0.032 mV; at slow 0.19977 V
-(-6.03 dBFS), mirror 0.0000075 V; at fast 0.20031 V (-6.01 dBFS), mirror 0.000048 V. Peak differential swings w1
-0.31 / 0.34 V and w2 0.20 / 0.21 V (I / Q) at tt, w1 0.37 / 0.31 V at fast. vg_cm per integrator at fast: -3.0 / -3.5
-mV (stage 1), 22.4 / 22.4 mV (stage 2). The comparator offsets are signed figures whose sigma the rows judge (-vth /
-0 / +vth). s1_offset's 16 samples: per-integrator sigma 0.69 mV (I) and 1.08 mV (Q), means -0.31 / -0.30 mV; the
-plan budgets 0.35 mV a side. OTA1 draws 1.74 mA at tt. The drawn OTA1 is not in the modulator's benches yet: on its
-extraction the ota1 bench reads ota1_pm 58.4 / 59.1 / 59.4 deg at fast / slow / tt (`signoff sim` runs with the cells
-as drawn; signoff/pending, layout-ota1). The planted faults: ota1_cascode_length (a dropped decimal point in OTA1's
-cascode length) caught by ota1_pm in CI's faults check of qmod.toml; s1net_steering_swap (two steering wires of
-array A exchanged in layout/s1net.tcl, the GDS rebuilt from the patched script) caught by s1net's LVS. Crossed
-corners (outside CI, `make crossed`, on the circuit before this commit's solver change): docs/crossed-corners.md and
-the design notes.
+The whole-modulator figures of the previous circuit (CI on e8a1625: sign_db 70.7 / 88.5 / 72.3 dB, 5.31 mW, vg_cm
+18.7 / 17.6 / 22.4 mV) no longer describe this one.The comparator offsets are signed figures whose sigma the rows judge (-vth / 0 / +vth).
+s1_offset's 16 samples: per-integrator sigma 0.67 mV (I) and 1.07 mV (Q), means -0.29 / -0.27 mV; the plan budgets
+0.35 mV a side; the split of single samples puts it in OTA1's amplifier, not s1net (docs/design-notes.md). OTA1
+draws 1.75 mA at tt, OTA2 0.29 mA. The drawn OTA1 is not in the modulator's benches yet: with its extracted cells
+(`signoff sim` runs) ota1_pm reads 65.2 / 66.4 / 62.5 deg at tt / slow / fast, but settle 0.0768% at slow
+(signoff/pending, layout-ota1). The planted faults: ota1_cascode_length (a dropped decimal point in OTA1's cascode
+length) caught by ota1_pm in CI's faults check of qmod.toml; s1net_steering_swap (two steering wires of array A
+exchanged in layout/s1net.tcl, the GDS rebuilt from the patched script) caught by s1net's LVS. Crossed corners
+(outside CI, `make crossed`): docs/crossed-corners.md holds the last whole run, on the circuit before this commit's
+OTA and stage-2 changes; the misses it found were mended and checked bench by bench (design notes; signoff/pending,
+crossed-corners).
 
 The output spectrum at tt (the codes of an earlier CI run's mod bench at tt, on the first circuit; docs/spectrum_tt.png,
 drawn by `tools/spectrum.py plot` from them):
@@ -100,17 +97,17 @@ common centroid inside a ring of dummy units, the switches in rows beside their 
 
 ![s1net layout](docs/s1net_layout.png)
 
-OTA1's amplifier as drawn (layout/ota1.tcl; about 238 x 96 um; rows of 2 um fingers, the input pair, booster pairs
+OTA1's amplifier as drawn (layout/ota1.tcl; about 237 x 98 um; rows of 2 um fingers (the PMOS cascodes' 4 um), the input pair, booster pairs
 and mirrors interdigitated A B B A, the source halves A B C D D C B A, the sinks in a two-dimensional centroid over
 four rows, a Metal4 trunk channel on the right):
 
 ![OTA1 layout](docs/ota1_layout.png)
 
-**Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear with KLU, s1net's extraction with
-each transistor's fingers joined): 47 to 49 minutes a corner in the CI run above (three side by side, the other
-benches beside them); 58 to 60 minutes in `signoff sim` runs sharing the machine with four other simulations. The
-plan's budget is 40 minutes a corner (signoff/pending, mod-run-time). On a machine of two cores CI would need two
-such runs in a row and would come near its 120 minutes (docs/design-notes.md, "The whole modulator").
+**Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear with the sparse solver, s1net's
+extraction with each transistor's fingers joined): 47 to 49 minutes a corner in CI on the previous circuit (with KLU); on this circuit with the sparse solver over an
+hour a corner (CI on b30e139, not ended when this was written). The plan's budget is 40 minutes a corner
+(signoff/pending, mod-run-time). On a machine of two cores CI would need two such runs in a row and would come near
+its 120 minutes (docs/design-notes.md, "The whole modulator").
 
 ## Commands
 

@@ -200,15 +200,21 @@ unless a note says otherwise.
   (a device evaluation that fails at one bias, most likely, since a smaller step never helps). Fix: gear
   integration with reltol = 1e-3 (the faster of the two that passed: 10 cycles at slow in 2 min 19 s against
   3 min 16 s with trtol = 1). Open: the cause; the run time (R10) is over the plan's 40 minutes a corner.
-- **KLU stopped the whole-modulator run at slow at its first comparator decision.** With this commit's OTA1
+- **The whole-modulator run stopped short under one solver or the other.** With this commit's OTA1
   (PMOS cascodes 480 um, booster inputs 12 um, 0.3 pF across the outputs), OTA2 (50 uA branches) and stage-2 DAC
   (reset to the references' midpoint), the mod bench at slow (CI on a fresh clone, 2026-12-21 13:07) stopped with
   'timestep too small' on vdd 3.83 ns in, while the tt and fast runs went on. Scratch copies of that deck, 15 ns,
   directly in ngspice: the same stop with the deck as written; no stop with any one of the three blocks put back
   to its previous netlist, nor with the sparse solver in place of KLU (the same circuit). A failure that any small
-  change of the circuit moves is the solver's, as before (comp_offset's sample 5 under KLU). Fix: no bench of
-  qmod.toml or sweeps/crossed.toml uses KLU (its saving is in the matrix factoring, a few per cent of a run); the
-  settle bench's own runs keep it.
+  change of the circuit moves is the solver's, as before (comp_offset's sample 5 under KLU). First fix: the sparse
+  solver for every bench of qmod.toml and sweeps/crossed.toml (KLU's saving is in the matrix factoring, a few per
+  cent of a run). The next CI run (fresh clone of e6dec97, 14:00) then stopped the mod run at fast with 'timestep
+  too small' on vdd at 169 ns (cycle 11) under the sparse solver, where the KLU run of the first CI had gone on
+  for 57 minutes. Fix: the mod and mod_short decks check the end of their transient; a run that stops short is
+  made again once with KLU, and one still short prints no figure (before, a short run printed zeros for the
+  virtual grounds' shift, which the vg_cm row would have taken as met). A 15 ns copy of the slow deck that stops
+  under KLU at 3.83 ns, with the check asking for the sparse solver on the second run, ran to the end. Open: the
+  cause of the failing Newton steps (the earlier notes: a device evaluation at one bias, most likely).
 - **Every whole-modulator run simulated twice** (design review F1). signoff runs a deck as `ngspice -b`, where
   a `.control` block's `run` simulates and the dot `.tran` line is simulated again after the block; dot `.meas`
   lines are then evaluated a second time, and a `param` measure prints 'failed'. Fix: the mod, mod_short and

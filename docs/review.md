@@ -7,19 +7,19 @@ from the runs named in README.md's results table (schematic, transistors), unles
 | # | Finding | How the design answers it | Test or run | Status |
 |---|---|---|---|---|
 | R1 | `sign_db` with the mean removed read a perfect tone at 33 dB and failed a -40 dBc image. | The tone fit (windowed least squares of tone, mirror and DC) in tools/spectrum.py; no mean removal. | `make test`: a pure tone with DC reads a mirror below -200 dB, a -40 dBc image reads 40.0 dB, a swapped or inverted pair reads -40 dB. | met (tests pass) |
-| R2 | Mid-rail switches are off at slow and cold. | Bootstrapped IF switches; virtual grounds at vgcm ~0.3 V with NMOS steering; single-device reference switches; array B reset code-free to VREFN; mid-rail TGs only on small capacitors (stage-2 sampling, CMFB, comparator front ends). | `switch` bench (Ron against level, each switch type, slow); the `function` row at slow. | partly: the `switch` bench on the extracted s1net (CI): switch_pole 0.172 ns at slow, boot_stress met (1.55 V at fast); the `function` row at slow met (sign_db 88.5 dB, CI's mod run at slow: README) |
+| R2 | Mid-rail switches are off at slow and cold. | Bootstrapped IF switches; virtual grounds at vgcm ~0.3 V with NMOS steering; single-device reference switches; array B reset code-free to VREFN; mid-rail TGs only on small capacitors (stage-2 sampling, CMFB, comparator front ends). | `switch` bench (Ron against level, each switch type, slow); the `function` row at slow. | partly: the `switch` bench on the extracted s1net (CI on a fresh clone of b30e139, 2026-12-21 14:30): switch_pole 0.172 ns at slow, boot_stress met (1.55 V at fast); the `function` row at slow not measured on this circuit yet (CI's whole-modulator runs had not ended; 88.5 dB on the previous circuit) |
 | R3 | Input memory eps folds quantization noise into the band. | IF tracking tau <= 0.9 ns with the 500 ohm source (s1net sizing); eps carried by the model. | An input-memory block bench inside the `model` bench; the `sndr` row at slow. | later: the model and its block benches are not built (signoff/pending) |
-| R4 | Comparators at mid-rail at slow decide slowly. | Switched-capacitor front end to each comparator, a double-tail comparator with its PMOS input at vgcm (the PMOS StrongARM of the plan decided in 1.42 ns at slow). | `comp` bench: decision time at 1 mV at slow; `comp_offset` bench: each comparator's offset through its front end, 16 mismatch samples at slow. | met on the schematic: comp_decision 0.798 ns at slow with the double-tail comparator (CI, 2026-12-21 08:48); comp_offset sigma 6.7 / 3.3 / 5.4 mV (-vth / 0 / +vth), worst sample 16.0 mV, 16 samples at slow (CI, 2026-12-21 08:48; the bench asks for the sparse solver) |
+| R4 | Comparators at mid-rail at slow decide slowly. | Switched-capacitor front end to each comparator, a double-tail comparator with its PMOS input at vgcm (the PMOS StrongARM of the plan decided in 1.42 ns at slow). | `comp` bench: decision time at 1 mV at slow; `comp_offset` bench: each comparator's offset through its front end, 16 mismatch samples at slow. | met on the schematic: comp_decision 0.803 ns at slow with the double-tail comparator; comp_offset sigma 6.7 / 3.3 / 5.4 mV (-vth / 0 / +vth), worst sample 16.0 mV, 16 samples at slow (CI on a fresh clone of b30e139, 2026-12-21 14:30; the bench asks for the sparse solver) |
 | R5 | Comparator-to-DAC race ate the settling time. | Comparators fire at PL, 3.0 ns into phase 1; codes reach the drivers before P2. | `settle` bench: t_dac_ns and dac_margin_ns. | met at slow: the code reaches the drivers 1.28 ns after PL, 3.23 ns before P2 (dac_in_time) |
-| R6 | The settling budget did not close at slow. | beta x fu >= 300 MHz at slow with the pair's capacitance; switch poles <= 0.2 ns; the full phase 2. | `settle` row at slow, on the extracted s1net (OTA1 still from its schematic). | met: settle 0.0362% at slow on the extracted s1net with the boosted OTA1's schematic (CI, 2026-12-21 08:48); with the first drawing of OTA1 it read 0.074%, so its layout is not in the modulator's benches yet; not met at the crossed corners ss and ff at 85 C, 1.08 V (0.105% and 0.079%, make crossed, signoff/pending) |
-| R7 | Phase margin sized in the easiest switch state. | pm_deg and cmfb_pm_deg are the worst over the switch states, each with its own network and load. | `ota1`, `ota2` benches print each state's margin beside the worst. | met on the schematic: ota1 65.1 to 66.3 deg, ota2 76.0 to 78.9 deg, CMFB 99 to 117 deg, worst states at every corner |
+| R6 | The settling budget did not close at slow. | beta x fu >= 300 MHz at slow with the pair's capacitance; switch poles <= 0.2 ns; the full phase 2. | `settle` row at slow, on the extracted s1net (OTA1 still from its schematic). | met on the schematic OTA1: settle 0.0192% at slow on the extracted s1net (CI on a fresh clone of b30e139, 2026-12-21 14:30); with OTA1's drawn cells 0.0768% (a `signoff sim` run with their joined extractions), so its layout is not in the modulator's benches yet (signoff/pending, layout-ota1); at the crossed corners 0.0235% at ss 85 C 1.08 V and 0.0642% at ff 85 C 1.08 V wcs (single `signoff sim` runs, schematic; signoff/pending, crossed-corners) |
+| R7 | Phase margin sized in the easiest switch state. | pm_deg and cmfb_pm_deg are the worst over the switch states, each with its own network and load. | `ota1`, `ota2` benches print each state's margin beside the worst. | met on the schematic: ota1 67.2 / 68.3 / 64.3 deg, ota2 67.2 / 68.3 / 65.9 deg, CMFB 81 to 88 deg, worst states at tt / slow / fast (CI on a fresh clone of b30e139, 2026-12-21 14:30); OTA1's drawn cells 65.2 / 66.4 / 62.5 deg (`signoff sim`) |
 | R8 | The phase-margin benches had no DC point. | Each switch held in its state's position; each capacitor-only node given a bench-only 1 Tohm path to its transient level. | `ota1`, `ota2` benches print the levels used beside those of a short transient. | partly: levels printed; the AC copies sit at vgcm, the level that a 20-cycle whole-modulator scratch run at slow held the virtual grounds at (0.29 to 0.30 V against vgcm 0.315 V); the bench's own fixture transient disagrees (0.43 to 0.53 V) and is printed as a check of the fixture |
-| R9 | Offset: a Rayleigh variable; sigma 0.5 mV fails 16% of the time. | OTA1 input pair sized for sigma <= 0.35 mV unchopped; chopping as the fallback. | `s1_offset` bench (16 mismatch samples at tt): the whole unchopped stage-1 offset; the `offset` row (model) later. | open: the whole unchopped stage-1 offset, 16 samples at tt (CI on a fresh clone, 2026-12-21 08:48): worst 5.65 mV against 3 mV, four samples over 3 mV, per-integrator sigma 0.69 / 1.08 mV (I / Q) against the 0.35 mV budget; a split of one sample puts most of it in s1net's switches, not OTA1 (design notes; s1_offset, signoff/pending); the `offset` row (model) later |
-| R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | open: 58 to 60 minutes a corner (`signoff sim` runs of this circuit sharing the machine: gear with KLU, s1net's extraction with its fingers joined) and 47 to 49 minutes in CI on a fresh clone (eight cores, the whole CI 53 minutes), against the 40-minute budget (README, signoff/pending) |
+| R9 | Offset: a Rayleigh variable; sigma 0.5 mV fails 16% of the time. | OTA1 input pair sized for sigma <= 0.35 mV unchopped; chopping as the fallback. | `s1_offset` bench (16 mismatch samples at tt): the whole unchopped stage-1 offset; the `offset` row (model) later. | open: the whole unchopped stage-1 offset, 16 samples at tt (CI on a fresh clone of b30e139, 2026-12-21 14:30): worst 4.99 mV against 3 mV, four samples over 3 mV, per-integrator sigma 0.67 / 1.07 mV (I / Q) against the 0.35 mV budget; a split of single samples (weighted copy of the kit's mismatch library) puts it in OTA1's amplifier (input pair, boosters, sinks), s1net's transistors about 0.1 mV rms (design notes; s1_offset, signoff/pending); the `offset` row (model) later |
+| R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | open: 47 to 49 minutes a corner in CI on the previous circuit with KLU; over an hour a corner on this circuit with the sparse solver (CI on a fresh clone of b30e139, not ended when written), against the 40-minute budget (README, signoff/pending) |
 | R11 | 1 Mohm across the IBIAS source lost 6% of the bias. | 10 Mohm across it in every bench. | benches/mod.sp, settle.sp, ota*.sp. | met (bench source) |
-| R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | partly: s1net drawn, 268 x 221 um (59,243 um^2); OTA1 drawn (amplifier 22,869 um^2, CMFB 1,528, reset 306, twice); the rest is not drawn |
-| C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates (and the stage-2 DAC's) take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners: vg_cm 18.7 / 17.6 / 22.4 mV at tt / slow / fast (whole-modulator runs: README); 32.2 mV at ss -40 C with bcs passives (make crossed, signoff/pending); OTA2's outputs held at vcm by a replica-referred CMFB did not move stage 2's grounds (attempt 1, design notes) |
-| C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the bench (CI, 16 samples at tt, s1net extracted): worst 5.65 mV (s1_offset, pending); the model will take it alone (F9) |
+| R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | partly: s1net drawn, 268 x 221 um (59,243 um^2); OTA1 drawn (amplifier 23,344 um^2, CMFB 1,528, reset 306, twice); the rest is not drawn |
+| C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels; the stage-2 DAC resets its left plates to the references' midpoint and its right plates to vgcm, so it has no common-mode step and holds stage 2's grounds at vgcm. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners on the previous circuit (18.7 / 17.6 / 22.4 mV, CI on e8a1625); on this circuit mod_short (64 cycles, `signoff sim`, schematic) reads 9.14 mV at ss -40 C bcs (was 32.2) and 17.5 mV at fast; the 256-cycle row not yet measured on it |
+| C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the bench (CI on a fresh clone of b30e139, 2026-12-21 14:30, 16 samples at tt, s1net extracted): worst 4.99 mV (s1_offset, pending); the model will take it alone (F9) |
 
 Then the first circuit was reviewed (design review F1 to F8: runs of the whole-modulator deck and the settle
 bench, and a fresh clone tried as a new user would). Each finding with what answers it:
@@ -29,7 +29,7 @@ bench, and a fresh clone tried as a new user would). Each finding with what answ
 | F1 | Every whole-modulator run simulated twice (a dot `.tran` beside a `.control` `run`), and dot `.meas` lines were evaluated again after the block. | The mod, mod_short and settle decks run their analyses in the control block only and take every figure there; the whole-modulator decks share benches/mod_fixture.inc. Fewer PSP instances in the logic (the sequencer of two flip-flops, 266 transistors against 554) and KLU. | The benches' logs in CI: one "Initial Transient Solution" an analysis; the 264-cycle run's time at each corner (README). | fixed (one simulation a deck); the run time is over the plan's 40 minutes a corner (66.3 minutes at tt and 66.6 at fast in CI; docs/design-notes.md) |
 | F2 | The settle figure compared two runs with different histories, at a tolerance that did not resolve the limit. | The held run keeps the same history up to the judged phase 2 and holds only that phase; a zero-step run takes out what does not depend on the step; the figure at reltol 1e-4 with the same at 3e-4 printed beside (a pair at 1e-5 agreed within 0.001%). | `settle` bench at slow (CI). | met on the schematic: 0.0241% at slow at reltol 1e-4, 0.0242% at 3e-4 (CI); the extracted core is not drawn yet |
 | F3 | On a fresh clone `make test` stopped at "No module named pytest". | `make deps` (requirements.txt) runs before `make demo`, `make test` and `make check`; .ci/run installs no Python package itself. | .ci/run on a fresh clone with an empty HOME. | fixed |
-| F4 | Trapezoidal integration stops with 'timestep too small'. | Gear integration with the default truncation bound and the sparse solver for every whole-modulator run; the cause stays open, with what was measured (docs/design-notes.md). | The mod runs in CI. | open: trapezoidal integration still stops; gear with KLU runs all 264 cycles at tt, slow and fast (this circuit's `signoff sim` runs and CI); the old stop at slow (cycle 61) was a balanced comparator leaving its metastable point (design notes) |
+| F4 | Trapezoidal integration stops with 'timestep too small'. | Gear integration with the default truncation bound and the sparse solver for every whole-modulator run; the cause stays open, with what was measured (docs/design-notes.md). | The mod runs in CI. | open: trapezoidal integration still stops; gear runs all 264 cycles (CI), but under one solver or the other a run can stop at a comparator decision ('timestep too small' on vdd: KLU at slow at 3.8 ns, the sparse solver at fast at 169 ns, in two CI runs of this circuit), so the whole-modulator decks make a short run again once with KLU and give no figure from a run still short (design notes) |
 | F5 | The steering and reference switches are single devices, not the transmission gates the specification names. | A change for the datasheet's list of changes, with its reason (mid-rail switches are off at slow and cold). | The datasheet (a later issue). | later |
 | F6 | Running the sequencer in an event simulator would put ideal sources and delays between the analog blocks and drop its current from `power`. | The sequencer and the drivers stay on the kit's transistors in every run; no XSPICE element is in any deck. | spice/qmod.spice and the mod deck. | met |
 | F7 | A time-out equal to the budget fails a met row on a slower runner. | The mod bench's `minutes` is 1.5 times the slowest corner's measured time; CI's time on two cores is measured and recorded. | The closing note's CI times. | done: `minutes = 150` (1.5 x about 100, the slowest mod run of the previous CI); this circuit's runs take 58 to 60 minutes a corner; on two cores CI would still need about two of them in a row (README) |
@@ -39,5 +39,5 @@ Then the plan's second review (design review F9, F10) and the corners' closure. 
 
 | # | Finding | How the design answers it | Test or run | Status |
 |---|---|---|---|---|
-| F9 | An OTA1 offset bench added to the clocked stage-1 offset would count OTA1's offset twice. | benches/s1_offset.sp clocks s1net (extracted) with both OTA1s through the four LO states at zero input and prints the whole unchopped offset of each integrator referred to the input; no OTA1 offset bench exists, and the model is to take this figure alone. | `s1_offset` bench, 16 mismatch samples at tt (CI). | open: worst of 16 samples 5.65 mV against 3 mV, per-integrator sigma 0.69 / 1.08 mV (CI; s1_offset, signoff/pending) |
-| F10 | Drawing OTA1 while its gain was still moving, and ota1's reset devices at its own level, would leave the modulator's OTA1 on the schematic. | OTA1's gain was fixed first (boosted cascodes, 62 dB); the reset devices are leaf cells (ota1_rst, ota2_rst) and ota1/ota2 are levels of leaves that the decks include; the sign-off lists the leaves. s1net is drawn (layout/s1net.tcl) and every bench simulates its extraction. | LVS of s1net (signoff/s1net.toml, CI); the settle and mod runs name the extracted s1net (CI). | partly: s1net drawn and simulated from its extraction in every bench; OTA1 drawn and signed off alone (signoff/ota1.toml), but on its extraction ota1_pm reads 58.4 to 59.4 deg against 60, so the modulator's benches keep OTA1's schematic (signoff/pending, layout-ota1) |
+| F9 | An OTA1 offset bench added to the clocked stage-1 offset would count OTA1's offset twice. | benches/s1_offset.sp clocks s1net (extracted) with both OTA1s through the four LO states at zero input and prints the whole unchopped offset of each integrator referred to the input; no OTA1 offset bench exists, and the model is to take this figure alone. | `s1_offset` bench, 16 mismatch samples at tt (CI). | open: worst of 16 samples 4.99 mV against 3 mV, per-integrator sigma 0.67 / 1.07 mV (CI on a fresh clone of b30e139, 2026-12-21 14:30; s1_offset, signoff/pending) |
+| F10 | Drawing OTA1 while its gain was still moving, and ota1's reset devices at its own level, would leave the modulator's OTA1 on the schematic. | OTA1's gain was fixed first (boosted cascodes, 62 dB); the reset devices are leaf cells (ota1_rst, ota2_rst) and ota1/ota2 are levels of leaves that the decks include; the sign-off lists the leaves. s1net is drawn (layout/s1net.tcl) and every bench simulates its extraction. | LVS of s1net (signoff/s1net.toml, CI); the settle and mod runs name the extracted s1net (CI). | partly: s1net drawn and simulated from its extraction in every bench; OTA1 redrawn for its present sizes and signed off alone (signoff/ota1.toml), and with its drawn cells ota1_pm is met (62.5 deg at fast) but the stage-1 step settles to 0.0768% at slow against 0.05%, so the modulator's benches keep OTA1's schematic (signoff/pending, layout-ota1) |
