@@ -42,17 +42,18 @@ lists every open item).
 
 Figures of CI's run on a fresh clone (.ci/run on this machine's eight cores, started 2026-12-21 14:30 on commit
 b30e139: `signoff run` on signoff/ota1.toml ended SIGNOFF PASS; of qmod.toml every bench but the whole-modulator runs
-had ended when this was written, and those three runs (over an hour a corner) had not, so the mod rows below are
-not measured on this circuit and s1net.toml's run (its circuit unchanged) is not yet on record; the benches' logs). The commits after it change documents and comments only. "ext" marks
+had ended when this was written but two of the three whole-modulator runs: fast (stopped under the sparse solver at
+169 ns, made again with KLU, 70 minutes in all; its sign_db from the bench's own post command run on its codes) ended,
+tt and slow (over 70 minutes) had not, so those rows are not measured on this circuit and s1net.toml's run (its circuit unchanged) is not yet on record; the benches' logs). The commits after it change documents and comments only. "ext" marks
 a figure simulated with the extracted s1net (capacitance-only extraction of the drawn layout, fingers joined) and
 the other blocks from their schematics (transistors); "sch" a figure with no s1net in its bench; "layout" a drawn
 cell's own extraction. The model is not built. Pending rows are on signoff/pending with their reasons.
 
 | Row | Bench | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | - | - | - | ext | not measured on this circuit (the CI run had not ended) |
+| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | - | - | 76.7 | ext | met at fast; tt and slow not measured on this circuit (their CI runs had not ended) |
 | power: whole-modulator power at tt (mW) | mod | <= 10 | - | - | - | ext | not measured on this circuit |
-| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | - | - | - | ext | not measured on this circuit (9.14 mV at ss -40 C bcs in mod_short, 17.5 mV at fast: `signoff sim`, schematic) |
+| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | - | - | 18.3 | ext | met at fast (6.07 mW there); tt and slow not measured on this circuit (9.14 mV at ss -40 C bcs in mod_short, `signoff sim`) |
 | settle: stage-1 step error at the end of phase 2 (%) | settle | <= 0.05 | - | 0.0192 | - | ext | met (0.0768% with OTA1's drawn cells: pending, layout-ota1) |
 | dac_in_time: phase 1 left when the DAC code reaches the drivers (ns) | settle | >= 0 | - | 3.43 | - | ext | met |
 | ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 67.2 | 68.3 | 64.3 | sch | met (65.2 / 66.4 / 62.5 with the drawn cells, `signoff sim`) |
