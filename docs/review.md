@@ -18,7 +18,7 @@ from the runs named in README.md's results table (schematic, transistors), unles
 | R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | open: 47 to 49 minutes a corner in CI on the previous circuit with KLU; over an hour a corner on this circuit with the sparse solver (CI on a fresh clone of b30e139, not ended when written), against the 40-minute budget (README, signoff/pending) |
 | R11 | 1 Mohm across the IBIAS source lost 6% of the bias. | 10 Mohm across it in every bench. | benches/mod.sp, settle.sp, ota*.sp. | met (bench source) |
 | R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | partly: s1net drawn, 268 x 221 um (59,243 um^2); OTA1 drawn (amplifier 23,344 um^2, CMFB 1,528, reset 306, twice); the rest is not drawn |
-| C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels; the stage-2 DAC resets its left plates to the references' midpoint and its right plates to vgcm, so it has no common-mode step and holds stage 2's grounds at vgcm. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners on the previous circuit (18.7 / 17.6 / 22.4 mV, CI on e8a1625); on this circuit mod_short (64 cycles, `signoff sim`, schematic) reads 9.14 mV at ss -40 C bcs (was 32.2) and 17.5 mV at fast; the 256-cycle row not yet measured on it |
+| C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels; the stage-2 DAC resets its left plates to the references' midpoint and its right plates to vgcm, so it has no common-mode step and holds stage 2's grounds at vgcm. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners on the previous circuit (18.7 / 17.6 / 22.4 mV, CI on e8a1625); on this circuit mod_short (64 cycles, `signoff sim`, schematic) reads 9.14 mV at ss -40 C bcs (was 32.2) and 17.5 mV at fast; the 256-cycle row at fast 18.3 mV (CI on a fresh clone of b30e139), at tt and slow not yet measured on it |
 | C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the bench (CI on a fresh clone of b30e139, 2026-12-21 14:30, 16 samples at tt, s1net extracted): worst 4.99 mV (s1_offset, pending); the model will take it alone (F9) |
 
 Then the first circuit was reviewed (design review F1 to F8: runs of the whole-modulator deck and the settle
