@@ -75,8 +75,9 @@ layout:
 # The netlists that the modulator's benches simulate for the drawn cells: Magic's extraction (through
 # `signoff extract`, which also matches it to the schematic) with each transistor's fingers joined back into
 # one device (tools/merge_fingers.py): the same capacitances, a quarter of the PSP instances. signoff/qmod.toml
-# names them as the drawn cells' `extracted` netlists (s1net and OTA1's three leaves); s1net.toml and ota1.toml
-# judge Magic's own netlists.
+# names s1net's as the drawn s1net's `extracted` netlist; OTA1's three joined netlists are made for `signoff sim`
+# runs of the drawn OTA1 and are not named by qmod.toml yet (signoff/pending, layout-ota1); s1net.toml and
+# ota1.toml judge Magic's own netlists.
 OTA1_LEAVES := ota1_amp ota1_cmfb ota1_rst
 extracted: layout
 	signoff extract signoff/s1net.toml s1net
