@@ -10,8 +10,13 @@ qmod whole modulator on transistors: -6 dBFS IF tone at 0.257169 fs, 8 warm-up a
 * One simulation: the transient runs in the control block only (no dot analysis, no dot measure).
 
 * --- OPTIONS ----------------------------------------------------------------------------------------
-* Solver options come from the sign-off configuration (signoff/qmod.toml, [spice]); the control block makes a
-* run that stops short again once with KLU.
+* Integration and tolerances come from the sign-off configuration (signoff/qmod.toml, [spice]). This deck asks
+* for KLU and for 0.01 fF from every node to ground (cshunt): under KLU alone the run at slow stopped at the
+* first comparator decision (3.8 ns, 'timestep too small' on vdd), and under the sparse solver alone the run at
+* fast stopped at 169 ns; with both, the three corners ran to the end. 0.01 fF is far below any node's own
+* device and wire capacitance. The control block makes a run that stops short again once with the sparse
+* solver (docs/design-notes.md, "The whole-modulator run stopped short").
+.options klu cshunt=1e-17
 
 * --- PARAMETERS (the tone and the length; the rest is the shared fixture) ----------------------------
 .param fin = 0.257169
@@ -22,18 +27,18 @@ qmod whole modulator on transistors: -6 dBFS IF tone at 0.257169 fs, 8 warm-up a
 .control
 tran 1n $&tstop 0 1n
 * A run that stops short of the record ('timestep too small' on vdd at a comparator decision, under one solver
-* and not the other: docs/design-notes.md, "The whole-modulator run stopped short") is made again once with KLU;
-* a run still short gives no figure at all (never the zeros of a short record).
+* and not the other: docs/design-notes.md, "The whole-modulator run stopped short") is made again once with the
+* sparse solver; a run still short gives no figure at all (never the zeros of a short record).
 let t_end = time[length(time) - 1]
 if t_end lt 0.999 * $&tstop
-  echo "solver: the run stopped at $&t_end s under the sparse solver; made again with KLU"
+  echo "solver: the run stopped at $&t_end s under KLU; made again with the sparse solver"
   reset
-  option klu
+  option sparse
   tran 1n $&tstop 0 1n
 end
 let t_end = time[length(time) - 1]
 if t_end lt 0.999 * $&tstop
-  echo "solver: the run stopped at $&t_end s under KLU too; no figures"
+  echo "solver: the run stopped at $&t_end s under the sparse solver too; no figures"
   quit
 end
 * power delivered by every supply and reference input, averaged over the record

@@ -215,6 +215,16 @@ unless a note says otherwise.
   virtual grounds' shift, which the vg_cm row would have taken as met). A 15 ns copy of the slow deck that stops
   under KLU at 3.83 ns, with the check asking for the sparse solver on the second run, ran to the end. Open: the
   cause of the failing Newton steps (the earlier notes: a device evaluation at one bias, most likely).
+  Then CI on a fresh clone of 9002520 (the sparse solver first) ended SIGNOFF FAIL on qmod's spec after 107
+  minutes; its log on record holds only the last lines, so which row failed is not known here (the mod run at
+  slow, which had not ended after 80 minutes in the run before, is the likely one). Second fix: the mod and
+  mod_short decks ask for KLU with cshunt = 0.01 fF (a capacitor from every node to ground). A 6 ns copy of the
+  slow deck under KLU stopped at 3.83 ns as before (43 s); with cshunt, with a 20 ps largest step, or with
+  XMDD (the supply decap's gate capacitor) as an ideal capacitor it ran through. The whole 264-cycle runs with
+  KLU and cshunt, directly in ngspice on the CI run's netlists (OTA1 from its schematic), eight runs on eight
+  cores: tt 90 min (269,099 iterations, 70,492 time points), slow 84 min (cshunt 1e-16: 86 min), fast 90 min,
+  none short; sign_db 78.3 / 72.7 / 78.6 dB, power 5.14 / 4.23 / 6.07 mW, vg_shift 10.3 / 0.71 / 18.3 mV (tools/
+  spectrum.py on each run's codes). A short run is made again with the sparse solver.
 - **Every whole-modulator run simulated twice** (design review F1). signoff runs a deck as `ngspice -b`, where
   a `.control` block's `run` simulates and the dot `.tran` line is simulated again after the block; dot `.meas`
   lines are then evaluated a second time, and a `param` measure prints 'failed'. Fix: the mod, mod_short and
