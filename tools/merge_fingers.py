@@ -8,8 +8,10 @@ joins the fingers that share gate, bulk, model, length and the pair of source/dr
 order: fingers alternate) into one instance with the summed width, ng = the number of fingers, and the
 summed junction areas and perimeters of each of its two nets. That is the kit's own form of a
 multi-finger device (sg13_lv_nmos/pmos: w is the total width, ng the fingers; given areas are used as
-they are), and its mismatch draw scales with the total area as the fingers' average does. Every other
-line (the extracted capacitances, the MIM capacitors, resistors) is copied unchanged.
+they are). Under the kit's mismatch library its threshold draw scales with the total area as the
+fingers' average does, but its width and length draws (4 nm and 2 nm) are made once for the joined
+device, where the separate fingers would each have had their own. Every other line (the extracted
+capacitances, the MIM capacitors, resistors) is copied unchanged.
 
 Usage: merge_fingers.py EXTRACTED.spice MERGED.spice
 The output is a generated file (build/, never committed); its first line says so.
