@@ -476,6 +476,37 @@ unless a note says otherwise.
   but a condition the modulator does not have: with VREFP = VREFN the bench leaves B's right-plate step (vgb to the
   virtual ground, ~0.2 V) uncancelled, and the virtual grounds' common mode falls from 0.34 to 0.28 V (I) and 0.26 V
   (Q) over cycles 2 to 10 (seed 5); with B's right plates reset to vgcm instead (scratch only) seed 5 read 5.41 mV.
+- **Attempts on the 16 samples (row s1_offset, tt; OTA1 from its schematic, s1net's joined extraction).** The kit's
+  MOS mismatch library (sg13g2_moslv_mod_mismatch.lib with the values of sg13g2_moslv_mismatch.lib) draws each
+  instance's w and l once, as agauss(w, 4 nm) and agauss(l, 2 nm), whatever its ng or m, while delvto (2.2 mV um
+  PMOS, 3.9 mV um NMOS) and factuo scale with 1/sqrt(m l w): on one 300 um / 0.3 um instance the length draw is a
+  0.67% W/L error that no width averages.
+  - Attempt 1 (kept): each side of the input pair as ten instances of 30 um / 0.3 um (ng = 2, 15 um fingers), the
+    same 300 um / 0.3 um a side, so that each unit has its own length and width draw, as the units of a drawn
+    interdigitated pair have. `signoff sim ... s1_offset --corner tt --out build/off1`: worst 3.76 mV (sample 12:
+    offset_i +1.05, offset_q -1.56 mV), 1 of 16 over 3 mV (from 4.99 mV and four), offset_mv 0.46 to 3.76 mV,
+    sigma 0.574 / 0.584 mV (I / Q; from 0.67 / 1.07), means -0.05 / -0.43 mV; iq_gain_pct at most 0.124%.
+    Other rows (schematic): ota1 bench pm_deg (hold) 67.1 / 68.3 / 64.2 deg at tt / slow / fast (transfer 70.0 /
+    72.3 / 67.2), cmfb_pm_deg 83.1 / 87.1 / 85.5 deg, a0_db 64.5 / 63.1 / 65.4 dB (build/off1_ota1_tt, _slow,
+    _fast: within 0.1 deg and 0.1 dB of the single instances); settle at slow 0.0186% (0.0184% at reltol 3e-4),
+    dac_in_time 3.43 ns (build/off1_settle). Not met, but better in every figure and every other row kept, so it
+    stays in spice/ota1.spice. layout/ota1.tcl still draws each side as two pieces of 15 fingers of 10 um (A B B A):
+    it no longer matches the schematic's units and was not redrawn, and tools/merge_fingers.py would join a drawn
+    pair's units on the same nets back into one device, one draw a side.
+  - Attempt 2 (not kept): attempt 1 with each folding sink as two 796 um / 1.5 um devices in series (the same
+    W/L as one 390 um / 1.5 um device over four times its area, so half its offset; L = 1.5 um to track the bias
+    diode: one 780 um / 3 um sink gave 1.28 / 1.14 / 0.92 times the current at tt / ss / ff and cmc -95 / -61 /
+    +157 mV from vbp, against +27 / -10 / +67 mV, in a scratch DC deck of ota1_amp with an ideal common-mode
+    loop). OTA1's bench (schematic, build/off2_ota1_tt, _slow, _fast): pm_deg (hold) 58.3 / 60.3 / 54.3 deg
+    (transfer 62.3 / 65.8 / 58.2), cmfb_pm_deg 79.0 / 82.9 / 81.7 deg, a0_db 66.5 / 65.0 / 67.2 dB: ota1_pm missed
+    at tt and fast. The sinks' stack puts its wider drain on the folding node and the upper device's gate-source
+    capacitance (about 1200 um^2 of gate) on the stack's middle node. s1_offset on the 16 samples (build/off2): not finished at this record.
+    Settle was not run for it.
+  - No third attempt was run: a 16-sample run took 47 minutes on three cores on this machine.
+  What is left is bounded by the other rows: the remaining terms (the pair's threshold draws, the sinks, the
+  boosters) shrink only with more gate area, on the virtual grounds (the pair's capacitance is part of the
+  feedback factor, and settle at slow, 0.0186% against 0.05%, has about 13% of its time constant to spare) or on
+  the folding nodes (phase margin, as attempt 2 shows).
 
 ## Layout of the stage-1 network (layout/s1net.tcl, signoff/s1net.toml)
 
