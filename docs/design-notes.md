@@ -500,12 +500,13 @@ unless a note says otherwise.
     loop). OTA1's bench (schematic, build/off2_ota1_tt, _slow, _fast): pm_deg (hold) 58.3 / 60.3 / 54.3 deg
     (transfer 62.3 / 65.8 / 58.2), cmfb_pm_deg 79.0 / 82.9 / 81.7 deg, a0_db 66.5 / 65.0 / 67.2 dB: ota1_pm missed
     at tt and fast. The sinks' stack puts its wider drain on the folding node and the upper device's gate-source
-    capacitance (about 1200 um^2 of gate) on the stack's middle node. s1_offset (`signoff sim` in a scratch copy of the
-    project with this change, build/a2proj/build/off2): worst 2.79 mV (sample 4: offset_i -0.21, offset_q -1.38 mV), none of 16 over
-    3 mV, offset_mv 0.40 to 2.79 mV, sigma 0.593 / 0.492 mV (I / Q), means -0.03 / -0.17 mV; iq_gain_pct at most
-    0.154%. The row is met, but ota1_pm is not, so the sinks' stack is not in spice/ota1.spice; settle was not
-    run for it. These are other draws than attempt 1's (each added instance moves every later draw), so the gain
-    is not all the sinks'; a sink of more area that keeps the folding node's capacitance is what it points to.
+    capacitance (about 1200 um^2 of gate) on the stack's middle node. s1_offset (`signoff sim` in a scratch copy
+    of the project with this change, build/a2proj/build/off2): worst 2.79 mV (sample 4: offset_i -0.21, offset_q
+    -1.38 mV), none of 16 over 3 mV, offset_mv 0.40 to 2.79 mV, sigma 0.593 / 0.492 mV (I / Q), means -0.03 /
+    -0.17 mV; iq_gain_pct at most 0.154%. The row is met, but ota1_pm is not, so the sinks' stack is not in
+    spice/ota1.spice; settle was not run for it. These are other draws than attempt 1's (each added instance
+    moves every later draw), so the gain is not all the sinks'; a sink of more area that keeps the folding
+    node's capacitance is what it points to.
   - No third attempt was run: a 16-sample run took 47 minutes on three cores on this machine.
   What is left is bounded by the other rows: the remaining terms (the pair's threshold draws, the sinks, the
   boosters) shrink only with more gate area, on the virtual grounds (the pair's capacitance is part of the
