@@ -492,8 +492,8 @@ unless a note says otherwise.
     dac_in_time 3.43 ns (build/off1_settle). Not met, but better in every figure and every other row kept, so it
     stays in spice/ota1.spice. layout/ota1.tcl still draws each side as two pieces of 15 fingers of 10 um (A B B A):
     it does not draw the schematic's units and was not redrawn (LVS still passes, as netgen joins parallel
-    devices: `signoff run signoff/ota1.toml` SIGNOFF PASS, build/off1_ota1toml), and tools/merge_fingers.py would join a drawn
-    pair's units on the same nets back into one device, one draw a side.
+    devices: `signoff run signoff/ota1.toml` SIGNOFF PASS, build/off1_ota1toml), and tools/merge_fingers.py
+    would join a drawn pair's units on the same nets back into one device, one draw a side.
   - Attempt 2 (not kept): attempt 1 with each folding sink as two 796 um / 1.5 um devices in series (the same
     W/L as one 390 um / 1.5 um device over four times its area, so half its offset; L = 1.5 um to track the bias
     diode: one 780 um / 3 um sink gave 1.28 / 1.14 / 0.92 times the current at tt / ss / ff and cmc -95 / -61 /
