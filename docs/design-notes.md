@@ -583,7 +583,7 @@ Failures met while drawing s1net (each from `signoff run signoff/s1net.toml` or 
   198 fF (the sinks unchanged), outp / outn 184 / 179 fF. On the joined extraction (ota1 bench in qmod.toml with
   the three leaves' `extracted` keys, bias schematic): pm 65.2 / 66.4 / 62.5 deg at tt / slow / fast (schematic
   67.2 / 68.3 / 64.3), a0 64.5 / 63.1 / 65.5 dB; at the crossed corners pm 63.4 to 68.0 deg, a0 60.05 dB at ss
-  85 C 1.08 V (the least). **Open: settling on the drawn cell.** settle 0.0768% at slow (schematic 0.0205%) and
+  85 C 1.08 V (the least). **Settling on the drawn cell (the next entry).** settle 0.0768% at slow (schematic 0.0205%) and
   0.0754% at ss 85 C 1.08 V (schematic 0.0235%), against 0.05%: the extraction's loss is in settling, not in
   margin, so qmod.toml keeps OTA1's schematic (signoff/pending, layout-ota1). Diagnostic copies of the settle deck at slow
   (plain ngspice, one node pair's extracted capacitances removed): without f1/f2's 0.0582%, without s1/s2's
@@ -591,6 +591,45 @@ Failures met while drawing s1net (each from `signoff run signoff/s1net.toml` or 
   folding nodes' wiring is most of the loss but not all of it. Next: the sinks in fewer, wider fingers (with a
   local diode at that finger, since the bias cell's vbn diode also sets OTA2's sinks), and the boosters' Cc
   re-tuned on the drawn cell.
+- **The modulator's benches on the drawn OTA1: settle 0.0757% at slow against 0.05% (mended: Cc 0.4 pF, XCD
+  0.2 pF, on trial; not kept).** With qmod.toml and sweeps/crossed.toml giving OTA1's three leaves their layout,
+  parasitics and `extracted` keys (the joined extractions of `make extracted`; a trial copy of the project). Measured on them (`signoff sim`, bias schematic):
+  settle 0.0757% at slow (0.0768% at reltol 3e-4); ota1 bench pm 65.25 / 66.42 / 62.54 deg at tt / slow / fast,
+  cmfb pm 84.2 / 88.9 / 87.0 deg, a0 64.54 / 63.12 / 65.45 dB. Cause: the error is not a slow doublet but a
+  ringing tail. After ~3.5 ns of slewing the step overshoots by 1.2% at 4.2 ns, swings to -0.10% at 6.2 ns, and is
+  still at -0.076% at the end of the phase (7.0 ns). Less Cc made it ring more, so the boosters' loop lost damping
+  to the drawn folding nodes (its second pole is on f1). Diagnostic copies of the slow settle deck (plain ngspice,
+  the step and zero-step runs at reltol 1e-4, the joined extraction with one size edited): Cc 0.2 pF 0.125%;
+  Cc 0.4 pF 0.0578%, the tail monotonic (+0.9% at 4.5 ns, decaying with ~0.8 ns); booster tails 80 um (200 uA)
+  0.0784%; Cc 0.4 pF with XCD 0.2 pF 0.0365%, where less differential load also slews faster (55% of the step
+  left 2.2 ns into the phase against 59%). Wider sink fingers were not drawn. A DC check (kit models, Vds 0.2 V)
+  showed sinks in 3.9 um fingers carry 21 / 13 / 9% more current (ss / tt / ff) than the same width in 2 um
+  fingers off the bias cell's 2 um-finger diode, so they need a local diode. Also, the sinks' f1-vbn wiring
+  (60 fF) lies along the drain strips, whose total length is the sink's width whatever the finger count (an
+  estimate from the drawing, not extracted apart). Attempt 1 (fix): XCC1 / XCC2 0.3 to 0.4 pF (16.3 um), XCD
+  0.3 to 0.2 pF (11.5 um), drawn (caps placed by their sizes). `signoff run signoff/ota1.toml` PASS: DRC 0, LVS
+  match, ota1_a0 64.67 / 63.28 / 65.57 dB on Magic's extraction. Wiring on f1 / f2 is 187.5 / 198.1 fF
+  (unchanged), g1 / g2 73.1 / 80.5 fF, outp / outn 184.0 / 178.2 fF. On the joined extraction (qmod.toml):
+  settle 0.0372% at slow (0.0384% at reltol 3e-4; tail_pct 0.093%), met; ota1 bench pm 64.75 / 65.50 / 62.49
+  deg, transfer crossover at slow 288 MHz (was 264), cmfb pm 85.2 / 89.7 / 88.0 deg, a0 64.54 / 63.12 / 65.45 dB. **Open: the
+  hot, low-supply crossed corners lost settling.** `signoff sim sweeps/crossed.toml settle` on the same cells
+  reads 0.143% at ff 85 C 1.08 V wcs and 0.114% at ss 85 C 1.08 V (0.146 / 0.117% at reltol 3e-4), where the
+  schematic read 0.064% and 0.0235% and the drawn cell with the old sizes 0.0754% at ss 85 C. tail_pct is 0.18 /
+  0.24% there: d is still moving at the end of the phase. Split by diagnostic copies of those decks
+  (plain ngspice, the reltol 1e-4 pair, one size edited). At ss 85 C 1.08 V: Cc 0.4 pF with XCD 0.3 pF gave
+  0.173%, Cc 0.3 pF with XCD 0.2 pF 0.094%. At ff 85 C 1.08 V wcs the old sizes (0.3 / 0.3 pF) gave 0.0069%. So
+  the larger Cc that damps the boosters' ringing at -40 C leaves them too slow when hot: the best Cc moves with
+  temperature. None of the four pairs tried meets ss 85 C 1.08 V (the least is 0.0754%, the old sizes). Not run
+  on these sizes: the other crossed corners, and the s1_offset bench. Next: more booster current with Cc 0.4 pF
+  and XCD 0.2 pF. In diagnostic copies (booster tails 64 to 80 um, 160 to 200 uA, the joined extraction otherwise
+  as drawn) settle read 0.0018% at slow and 0.043% at ss 85 C 1.08 V. Not yet drawn, and not run at ff 85 C
+  1.08 V wcs, nor in the ota1 bench (pm, a0 at ss 85 C 1.08 V, where the booster tail is in triode).
+  Not kept: the configurations still simulate OTA1's schematic with Cc 0.3 pF and XCD 0.3 pF, for three reasons:
+  the two hot crossed corners above got worse; the stage-1 offset's pair units (that section's first attempt)
+  would be joined back into one device a side by tools/merge_fingers.py, and the drawn pair is two blocks a side,
+  not the schematic's ten units; and the planted fault of ota1_pm (ota1_cascode_length, a patch to the schematic)
+  would no longer reach the simulated netlist, so it must become a patch to layout/ota1.tcl with the extraction
+  rebuilt. Attempt 1 of 3 on the drawn cell's settling is this one.
 - **Open: no dummies, and the CMFB's capacitors are stacked, not in a common centroid.** The sinks' 195 fingers
   are odd: three rows of 24 + 24 and one of 25 + 26, a centroid off by a finger.
 
