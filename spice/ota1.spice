@@ -18,40 +18,17 @@
 * and reset; input-pair offset sigma ~0.2 mV (Avt 2.2 mV um over 90 um^2), sinks, sources and boosters
 * below it; ~1.76 mA at tt (tail 700 uA, 2 x ~240 uA folded branches, 2 x 160 uA boosters, 10 uA replica).
 * A0 >= 60 dB also at the crossed corners (1.08 V at 85 C the least: 60.1 dB at ss, 61.6 dB at ff, extracted).
-* Met (ota1 bench, schematic): PM 67.1 / 68.3 / 64.2 deg in hold at tt / slow / fast. Not met: beta x fu in
-* transfer is 245 / 255 / 240 MHz (XCD trades it for phase margin; settling at slow 0.019%, the row's 0.05%).
+* Met (ota1 bench, schematic): PM 67.2 / 68.3 / 64.3 deg in hold at tt / slow / fast. Not met: beta x fu in
+* transfer is 245 / 255 / 240 MHz (XCD trades it for phase margin; settling at slow 0.021%, the row's 0.05%).
 
 .subckt ota1_amp VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp
 XM0 tail vbp VDD VDD sg13_lv_pmos w=280u l=0.5u ng=140 as=0 ad=0
 * tail 700 uA: 70x the bias diode, same 2 um fingers and 2.5 uA/um; Vsd ~0.25 V at slow
-* Input pair, 350 uA a side: 300 um / 0.3 um a side, 90 um^2 for offset (0.23 mV sigma), W/L 1000 for weak
-* inversion (gm/Id ~15 measured). n-well tied to the source: no body effect, so the pair fits between vgcm and
-* the tail at 1.08 V. Each side is ten units of 30 um (two 15 um fingers), each unit its own instance, as the
-* pair is drawn (common centroid, units interleaved): the kit draws a device's length and width error (2 nm,
-* 4 nm) once an instance whatever its size, a W/L error of 0.67% at L = 0.3 um (0.45 mV a side at gm/Id 15)
-* that one 300 um instance does not average; ten units a side take it to 1/sqrt(10) of that.
-XM1A f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1B f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1C f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1D f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1E f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1F f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1G f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1H f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1I f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM1J f1 inp tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-* the pair's inp side: ten units
-XM2A f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2B f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2C f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2D f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2E f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2F f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2G f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2H f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2I f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-XM2J f2 inn tail tail sg13_lv_pmos w=30u l=0.3u ng=2 as=0 ad=0
-* the pair's inn side: ten units, the same
+XM1 f1 inp tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=0 ad=0
+* input pair, 350 uA each: 90 um^2 for offset (0.23 mV sigma), W/L 1000 for weak inversion (gm/Id ~20);
+* n-well tied to the source: no body effect, so the pair fits between vgcm and the tail at 1.08 V
+XM2 f2 inn tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=0 ad=0
+* the pair's other half, same size
 XM3 f1 vbn VSS VSS sg13_lv_nmos w=390u l=1.5u ng=195 as=0 ad=0
 * folding sink 650 uA (350 pair + 300 branch): 65x the bias diode (2 um fingers); L = 1.5 um as the diode
 * (the kit's NMOS gives gm/gds only ~25 here, and no more at L = 3 um), and 585 um^2 keep its offset referred
