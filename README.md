@@ -11,8 +11,9 @@ the core) is drawn in Magic from the kit's device generators (docs/s1net_layout.
 every bench simulates its capacitance-only extraction (with each transistor's fingers joined back into one device).
 OTA1 is drawn too (docs/ota1_layout.png) and signed off on its own (DRC, LVS, DC gain on its extraction), but the
 modulator's benches still simulate OTA1's schematic: with its drawn cells the stage-1 step settles to 0.077% at
-slow against 0.05%. The stage-1 offset over mismatch misses its row, and the model is not built (signoff/pending
-lists every open item).
+slow against 0.05% (a trial with more booster compensation met it at slow and lost it at the hot crossed corners).
+The stage-1 offset over mismatch misses its row, and the model is not built (signoff/pending lists every open
+item).
 
 ## Block diagram
 
@@ -40,20 +41,19 @@ lists every open item).
 
 ## Results
 
-Figures of CI's run on a fresh clone (.ci/run on this machine's eight cores, started 2026-12-21 14:30 on commit
-b30e139: `signoff run` on signoff/ota1.toml ended SIGNOFF PASS; of qmod.toml every bench but the whole-modulator runs
-had ended when this was written but two of the three whole-modulator runs: fast (stopped under the sparse solver at
-169 ns, made again with KLU, 70 minutes in all; its sign_db from the bench's own post command run on its codes) ended,
-tt and slow (over 70 minutes) had not, so those rows are not measured on this circuit and s1net.toml's run (its circuit unchanged) is not yet on record; the benches' logs). The commits after it change documents and comments only. "ext" marks
-a figure simulated with the extracted s1net (capacitance-only extraction of the drawn layout, fingers joined) and
-the other blocks from their schematics (transistors); "sch" a figure with no s1net in its bench; "layout" a drawn
-cell's own extraction. The model is not built. Pending rows are on signoff/pending with their reasons.
+Figures of CI's run on a fresh clone (.ci/run on this machine's eight cores, started 2026-12-21 20:53 on commit
+64fe29e, 66 minutes in all, rc 0: ota1.toml and s1net.toml SIGNOFF PASS, qmod.toml SIGNOFF OPEN with only the rows
+of signoff/pending failing; the benches' logs; the whole-modulator sign_db from each run's post command). The
+commits after it change documents only. "ext" marks a figure simulated with the extracted s1net (capacitance-only
+extraction of the drawn layout, fingers joined) and the other blocks from their schematics (transistors); "sch" a
+figure with no s1net in its bench; "layout" a drawn cell's own extraction. The model is not built. Pending rows
+are on signoff/pending with their reasons.
 
 | Row | Bench | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | - | - | 76.7 | ext | met at fast; tt and slow not measured on this circuit (their CI runs had not ended) |
-| power: whole-modulator power at tt (mW) | mod | <= 10 | - | - | - | ext | not measured on this circuit |
-| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | - | - | 18.3 | ext | met at fast (6.07 mW there); tt and slow not measured on this circuit (9.14 mV at ss -40 C bcs in mod_short, `signoff sim`) |
+| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | 78.3 | 72.7 | 78.6 | ext | met |
+| power: whole-modulator power at tt (mW) | mod | <= 10 | 5.14 | 4.23 | 6.07 | ext | met |
+| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | 10.3 | 0.71 | 18.3 | ext | met |
 | settle: stage-1 step error at the end of phase 2 (%) | settle | <= 0.05 | - | 0.0192 | - | ext | met (0.0768% with OTA1's drawn cells: pending, layout-ota1) |
 | dac_in_time: phase 1 left when the DAC code reaches the drivers (ns) | settle | >= 0 | - | 3.43 | - | ext | met |
 | ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 67.2 | 68.3 | 64.3 | sch | met (65.2 / 66.4 / 62.5 with the drawn cells, `signoff sim`) |
@@ -75,8 +75,8 @@ cell's own extraction. The model is not built. Pending rows are on signoff/pendi
 | ota1 drc, lvs (ota1_amp, ota1_cmfb, ota1_rst) | ota1.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, ota1_a0); 23,344 + 1,528 + 306 um^2 |
 | sndr, irr, offset, agree, seq_bench, seq_reset, seq_route, seq_slack | model, seq, flow | locked | - | - | - | - | pending: not built |
 
-The whole-modulator figures of the previous circuit (CI on e8a1625: sign_db 70.7 / 88.5 / 72.3 dB, 5.31 mW, vg_cm
-18.7 / 17.6 / 22.4 mV) no longer describe this one.The comparator offsets are signed figures whose sigma the rows judge (-vth / 0 / +vth).
+At the crossed corners (`make crossed` on 5aa2ddb, this circuit with OTA1's input pair in units, not run whole)
+settle misses at three of four (0.052 to 0.129%; signoff/pending, crossed-corners).The comparator offsets are signed figures whose sigma the rows judge (-vth / 0 / +vth).
 s1_offset's 16 samples: per-integrator sigma 0.67 mV (I) and 1.07 mV (Q), means -0.29 / -0.27 mV; the plan budgets
 0.35 mV a side; the split of single samples puts it in OTA1's amplifier, not s1net (docs/design-notes.md). OTA1
 draws 1.75 mA at tt, OTA2 0.29 mA. The drawn OTA1 is not in the modulator's benches yet: with its extracted cells
@@ -104,11 +104,11 @@ four rows, a Metal4 trunk channel on the right):
 
 ![OTA1 layout](docs/ota1_layout.png)
 
-**Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear with the sparse solver, s1net's
-extraction with each transistor's fingers joined): 47 to 49 minutes a corner in CI on the previous circuit (with KLU); on this circuit with the sparse solver over an
-hour a corner (CI on b30e139, not ended when this was written). The plan's budget is 40 minutes a corner
-(signoff/pending, mod-run-time). On a machine of two cores CI would need two such runs in a row and would come near
-its 120 minutes (docs/design-notes.md, "The whole modulator").
+**Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear with KLU and 0.01 fF from every
+node, s1net's extraction with each transistor's fingers joined): 58 to 62 minutes a corner in the CI run above
+(about 269,000 Newton iterations), against the plan's 40 minutes a corner (signoff/pending, mod-run-time). On a
+machine of two cores CI would need two such runs in a row and would pass its 120 minutes (docs/design-notes.md,
+"The whole modulator").
 
 ## Commands
 

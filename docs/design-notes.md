@@ -225,6 +225,17 @@ unless a note says otherwise.
   cores: tt 90 min (269,099 iterations, 70,492 time points), slow 84 min (cshunt 1e-16: 86 min), fast 90 min,
   none short; sign_db 78.3 / 72.7 / 78.6 dB, power 5.14 / 4.23 / 6.07 mW, vg_shift 10.3 / 0.71 / 18.3 mV (tools/
   spectrum.py on each run's codes). A short run is made again with the sparse solver.
+  With OTA1's input pair in ten units a side (the stage-1 offset's attempt 1) the fast run of CI (fresh clone of
+  5aa2ddb, 19:52) stopped at 168.958 ns, 2.95 ns into cycle 11 (PL's rising edge), under KLU with cshunt, and the
+  sparse solver's second run stopped at the same time point: five 'singular matrix: check node
+  n.xq.xs2i.xrln.nr1#i1' warnings (an internal node of the kit's rppd model, r3_cmc, in stage 2's references'
+  midpoint divider) come just before 'timestep too small' on vdd. The same netlist without the units had run
+  through at fast; the units were taken out again. A 172 ns copy of that fast deck (directly in ngspice, one
+  core) stopped at 168.958 ns in 194 s as CI's had; with 1 pF from each stage-2 lcm node to ground it ran through
+  (219 s). Open: lcm has only the divider's 5 kohm and the reset switches' junctions on it, and the DAC plates'
+  reset swings it; a capacitor there must not leave a code-dependent error at the end of the reset (1 pF against
+  about 150 fF of plates: ~26 mV at first, a 5.8 ns recovery), so the choice (a larger capacitor, or lcm from VCM)
+  waits for a run of the whole modulator at the three corners.
 - **Every whole-modulator run simulated twice** (design review F1). signoff runs a deck as `ngspice -b`, where
   a `.control` block's `run` simulates and the dot `.tran` line is simulated again after the block; dot `.meas`
   lines are then evaluated a second time, and a `param` measure prints 'failed'. Fix: the mod, mod_short and
@@ -491,7 +502,7 @@ unless a note says otherwise.
   instance's w and l once, as agauss(w, 4 nm) and agauss(l, 2 nm), whatever its ng or m, while delvto (2.2 mV um
   PMOS, 3.9 mV um NMOS) and factuo scale with 1/sqrt(m l w): on one 300 um / 0.3 um instance the length draw is a
   0.67% W/L error that no width averages.
-  - Attempt 1 (kept): each side of the input pair as ten instances of 30 um / 0.3 um (ng = 2, 15 um fingers), the
+  - Attempt 1 (not kept, see its last lines): each side of the input pair as ten instances of 30 um / 0.3 um (ng = 2, 15 um fingers), the
     same 300 um / 0.3 um a side, so that each unit has its own length and width draw, as the units of a drawn
     interdigitated pair have. `signoff sim ... s1_offset --corner tt --out build/off1`: worst 3.76 mV (sample 12:
     offset_i +1.05, offset_q -1.56 mV), 1 of 16 over 3 mV (from 4.99 mV and four), offset_mv 0.46 to 3.76 mV,
@@ -499,8 +510,11 @@ unless a note says otherwise.
     Other rows (schematic): ota1 bench pm_deg (hold) 67.1 / 68.3 / 64.2 deg at tt / slow / fast (transfer 70.0 /
     72.3 / 67.2), cmfb_pm_deg 83.1 / 87.1 / 85.5 deg, a0_db 64.5 / 63.1 / 65.4 dB (build/off1_ota1_tt, _slow,
     _fast: within 0.1 deg and 0.1 dB of the single instances); settle at slow 0.0186% (0.0184% at reltol 3e-4),
-    dac_in_time 3.43 ns (build/off1_settle). Not met, but better in every figure and every other row kept, so it
-    stays in spice/ota1.spice. layout/ota1.tcl still draws each side as two pieces of 15 fingers of 10 um (A B B A):
+    dac_in_time 3.43 ns (build/off1_settle). Not met, but better in every figure and every block row kept; it was
+    taken into spice/ota1.spice and then taken out again: in CI on a fresh clone of 5aa2ddb (19:52) the whole-
+    modulator run at fast stopped at 168.958 ns under KLU with cshunt and again under the sparse solver (the
+    whole modulator's section), so the modulator gave no fast figures (in that run: slow sign_db 66.4 dB, 4.23 mW,
+    vg_cm 0.82 mV; s1_offset 3.76 mV worst, as above). layout/ota1.tcl still draws each side as two pieces of 15 fingers of 10 um (A B B A):
     it does not draw the schematic's units and was not redrawn (LVS still passes, as netgen joins parallel
     devices: `signoff run signoff/ota1.toml` SIGNOFF PASS, build/off1_ota1toml), and tools/merge_fingers.py
     would join a drawn pair's units on the same nets back into one device, one draw a side.
@@ -657,6 +671,14 @@ extracted, the rest schematic). What failed (figures from that run):
 - Met at every crossed corner: phase margins (ota1 60.5 deg at ss -40 C bcs, the lowest), comparator decision
   (0.80 ns at ss -40 C bcs), switch pole (0.172 ns), bootstrap stress (1.573 V at ff -40 C 1.32 V against 1.65 V),
   DAC timing (3.45 ns left at the least).
+- **Settling at the crossed corners on the present OTA1 (open).** `make crossed` on 5aa2ddb (the present circuit
+  but OTA1's input pair in ten units a side; stopped before its mod_short runs at the two ff corners ended, so it
+  wrote no table): settle 0.0520% at ss -40 C 1.08 V bcs, 0.0752% at ff 85 C 1.08 V wcs, 0.0320% at ss 85 C 1.08 V
+  and 0.129% at ff -40 C 1.32 V (was 0.032% there on the earlier OTA1), against 0.05%. So the hot-corner mends
+  (PMOS cascodes 480 um, 0.3 pF across the outputs) cost settling at the cold and the high-supply corners. The
+  other rows met there: ota1 hold-state pm 65.3 to 69.6 deg, a0 60.01 to 67.99 dB; ota2 a0 51.19 to 56.58 dB;
+  comp_decision 0.233 to 0.804 ns; switch_pole 0.057 to 0.172 ns; bootstrap stress 1.31 to 1.57 V; mod_short
+  (64 cycles) vg_cm 9.2 / 11.3 / 5.9 mV at ss -40 C bcs / ff 85 C wcs / ss 85 C, sign_db 33.2 / - / 36.1 dB.
 
 ## Sequencer (qseq)
 

@@ -11,15 +11,15 @@ from the runs named in README.md's results table (schematic, transistors), unles
 | R3 | Input memory eps folds quantization noise into the band. | IF tracking tau <= 0.9 ns with the 500 ohm source (s1net sizing); eps carried by the model. | An input-memory block bench inside the `model` bench; the `sndr` row at slow. | later: the model and its block benches are not built (signoff/pending) |
 | R4 | Comparators at mid-rail at slow decide slowly. | Switched-capacitor front end to each comparator, a double-tail comparator with its PMOS input at vgcm (the PMOS StrongARM of the plan decided in 1.42 ns at slow). | `comp` bench: decision time at 1 mV at slow; `comp_offset` bench: each comparator's offset through its front end, 16 mismatch samples at slow. | met on the schematic: comp_decision 0.803 ns at slow with the double-tail comparator; comp_offset sigma 6.7 / 3.3 / 5.4 mV (-vth / 0 / +vth), worst sample 16.0 mV, 16 samples at slow (CI on a fresh clone of b30e139, 2026-12-21 14:30; the bench asks for the sparse solver) |
 | R5 | Comparator-to-DAC race ate the settling time. | Comparators fire at PL, 3.0 ns into phase 1; codes reach the drivers before P2. | `settle` bench: t_dac_ns and dac_margin_ns. | met at slow: the code reaches the drivers 1.28 ns after PL, 3.23 ns before P2 (dac_in_time) |
-| R6 | The settling budget did not close at slow. | beta x fu >= 300 MHz at slow with the pair's capacitance; switch poles <= 0.2 ns; the full phase 2. | `settle` row at slow, on the extracted s1net (OTA1 still from its schematic). | met on the schematic OTA1: settle 0.0192% at slow on the extracted s1net (CI on a fresh clone of b30e139, 2026-12-21 14:30); with OTA1's drawn cells 0.0768% (a `signoff sim` run with their joined extractions), so its layout is not in the modulator's benches yet (signoff/pending, layout-ota1); at the crossed corners 0.0235% at ss 85 C 1.08 V and 0.0642% at ff 85 C 1.08 V wcs (single `signoff sim` runs, schematic; signoff/pending, crossed-corners) |
+| R6 | The settling budget did not close at slow. | beta x fu >= 300 MHz at slow with the pair's capacitance; switch poles <= 0.2 ns; the full phase 2. | `settle` row at slow, on the extracted s1net (OTA1 still from its schematic). | met on the schematic OTA1: settle 0.0192% at slow on the extracted s1net (CI on a fresh clone of 64fe29e, 2026-12-21 20:53); with OTA1's drawn cells 0.0768% (a `signoff sim` run with their joined extractions; a trial with booster Cc 0.4 pF met it at slow, 0.0372%, and lost the hot crossed corners), so its layout is not in the modulator's benches yet (signoff/pending, layout-ota1); at the crossed corners (`make crossed` on 5aa2ddb, OTA1's pair in units, not whole) 0.0520% at ss -40 C bcs, 0.0752% at ff 85 C 1.08 V wcs, 0.0320% at ss 85 C 1.08 V, 0.129% at ff -40 C 1.32 V (signoff/pending, crossed-corners) |
 | R7 | Phase margin sized in the easiest switch state. | pm_deg and cmfb_pm_deg are the worst over the switch states, each with its own network and load. | `ota1`, `ota2` benches print each state's margin beside the worst. | met on the schematic: ota1 67.2 / 68.3 / 64.3 deg, ota2 67.2 / 68.3 / 65.9 deg, CMFB 81 to 88 deg, worst states at tt / slow / fast (CI on a fresh clone of b30e139, 2026-12-21 14:30); OTA1's drawn cells 65.2 / 66.4 / 62.5 deg (`signoff sim`) |
 | R8 | The phase-margin benches had no DC point. | Each switch held in its state's position; each capacitor-only node given a bench-only 1 Tohm path to its transient level. | `ota1`, `ota2` benches print the levels used beside those of a short transient. | partly: levels printed; the AC copies sit at vgcm, the level that a 20-cycle whole-modulator scratch run at slow held the virtual grounds at (0.29 to 0.30 V against vgcm 0.315 V); the bench's own fixture transient disagrees (0.43 to 0.53 V) and is printed as a check of the fixture |
 | R9 | Offset: a Rayleigh variable; sigma 0.5 mV fails 16% of the time. | OTA1 input pair sized for sigma <= 0.35 mV unchopped; chopping as the fallback. | `s1_offset` bench (16 mismatch samples at tt): the whole unchopped stage-1 offset; the `offset` row (model) later. | open: the whole unchopped stage-1 offset, 16 samples at tt (CI on a fresh clone of b30e139, 2026-12-21 14:30): worst 4.99 mV against 3 mV, four samples over 3 mV, per-integrator sigma 0.67 / 1.07 mV (I / Q) against the 0.35 mV budget; a split of single samples (weighted copy of the kit's mismatch library) puts it in OTA1's amplifier (input pair, boosters, sinks), s1net's transistors about 0.1 mV rms (design notes; s1_offset, signoff/pending); the `offset` row (model) later |
-| R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | open: 47 to 49 minutes a corner in CI on the previous circuit with KLU; over an hour a corner on this circuit with the sparse solver (CI on a fresh clone of b30e139, not ended when written), against the 40-minute budget (README, signoff/pending) |
+| R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | open: 58 to 62 minutes a corner in CI on a fresh clone of 64fe29e (KLU with cshunt 0.01 fF; the whole CI 66 minutes), against the 40-minute budget (README, signoff/pending) |
 | R11 | 1 Mohm across the IBIAS source lost 6% of the bias. | 10 Mohm across it in every bench. | benches/mod.sp, settle.sp, ota*.sp. | met (bench source) |
 | R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | partly: s1net drawn, 268 x 221 um (59,243 um^2); OTA1 drawn (amplifier 23,344 um^2, CMFB 1,528, reset 306, twice); the rest is not drawn |
 | C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels; the stage-2 DAC resets its left plates to the references' midpoint and its right plates to vgcm, so it has no common-mode step and holds stage 2's grounds at vgcm. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners on the previous circuit (18.7 / 17.6 / 22.4 mV, CI on e8a1625); on this circuit mod_short (64 cycles, `signoff sim`, schematic) reads 9.14 mV at ss -40 C bcs (was 32.2) and 17.5 mV at fast; the 256-cycle row at fast 18.3 mV (CI on a fresh clone of b30e139), at tt and slow not yet measured on it |
-| C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the bench (CI on a fresh clone of b30e139, 2026-12-21 14:30, 16 samples at tt, s1net extracted): worst 4.99 mV (s1_offset, pending); the model will take it alone (F9) |
+| C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the bench (CI on a fresh clone of 64fe29e, 2026-12-21 20:53, 16 samples at tt, s1net extracted): worst 4.99 mV (s1_offset, pending; a pair drawn in units read 3.76 mV but was not kept: design notes); the model will take it alone (F9) |
 
 Then the first circuit was reviewed (design review F1 to F8: runs of the whole-modulator deck and the settle
 bench, and a fresh clone tried as a new user would). Each finding with what answers it:
@@ -39,5 +39,5 @@ Then the plan's second review (design review F9, F10) and the corners' closure. 
 
 | # | Finding | How the design answers it | Test or run | Status |
 |---|---|---|---|---|
-| F9 | An OTA1 offset bench added to the clocked stage-1 offset would count OTA1's offset twice. | benches/s1_offset.sp clocks s1net (extracted) with both OTA1s through the four LO states at zero input and prints the whole unchopped offset of each integrator referred to the input; no OTA1 offset bench exists, and the model is to take this figure alone. | `s1_offset` bench, 16 mismatch samples at tt (CI). | open: worst of 16 samples 4.99 mV against 3 mV, per-integrator sigma 0.67 / 1.07 mV (CI on a fresh clone of b30e139, 2026-12-21 14:30; s1_offset, signoff/pending) |
-| F10 | Drawing OTA1 while its gain was still moving, and ota1's reset devices at its own level, would leave the modulator's OTA1 on the schematic. | OTA1's gain was fixed first (boosted cascodes, 62 dB); the reset devices are leaf cells (ota1_rst, ota2_rst) and ota1/ota2 are levels of leaves that the decks include; the sign-off lists the leaves. s1net is drawn (layout/s1net.tcl) and every bench simulates its extraction. | LVS of s1net (signoff/s1net.toml, CI); the settle and mod runs name the extracted s1net (CI). | partly: s1net drawn and simulated from its extraction in every bench; OTA1 redrawn for its present sizes and signed off alone (signoff/ota1.toml), and with its drawn cells ota1_pm is met (62.5 deg at fast) but the stage-1 step settles to 0.0768% at slow against 0.05%, so the modulator's benches keep OTA1's schematic (signoff/pending, layout-ota1) |
+| F9 | An OTA1 offset bench added to the clocked stage-1 offset would count OTA1's offset twice. | benches/s1_offset.sp clocks s1net (extracted) with both OTA1s through the four LO states at zero input and prints the whole unchopped offset of each integrator referred to the input; no OTA1 offset bench exists, and the model is to take this figure alone. | `s1_offset` bench, 16 mismatch samples at tt (CI). | open: worst of 16 samples 4.99 mV against 3 mV (CI on a fresh clone of 64fe29e, 2026-12-21 20:53, as on b30e139; s1_offset, signoff/pending); two of three attempts recorded (3.76 mV with the pair in units, 2.79 mV with stacked sinks that lost OTA1's phase margin), neither kept |
+| F10 | Drawing OTA1 while its gain was still moving, and ota1's reset devices at its own level, would leave the modulator's OTA1 on the schematic. | OTA1's gain was fixed first (boosted cascodes, 62 dB); the reset devices are leaf cells (ota1_rst, ota2_rst) and ota1/ota2 are levels of leaves that the decks include; the sign-off lists the leaves. s1net is drawn (layout/s1net.tcl) and every bench simulates its extraction. | LVS of s1net (signoff/s1net.toml, CI); the settle and mod runs name the extracted s1net (CI). | partly: s1net drawn and simulated from its extraction in every bench; OTA1 redrawn for its present sizes and signed off alone (signoff/ota1.toml), and with its drawn cells ota1_pm is met (62.5 deg at fast) but the stage-1 step settles to 0.0768% at slow against 0.05% (a trial with booster Cc 0.4 pF and 0.2 pF across the outputs: 0.0372% at slow, 0.143% / 0.114% at ff / ss 85 C 1.08 V; not kept), so the modulator's benches keep OTA1's schematic (signoff/pending, layout-ota1) |
