@@ -10,13 +10,9 @@ qmod whole modulator on transistors: -6 dBFS IF tone at 0.257169 fs, 8 warm-up a
 * One simulation: the transient runs in the control block only (no dot analysis, no dot measure).
 
 * --- OPTIONS ----------------------------------------------------------------------------------------
-* Integration and tolerances come from the sign-off configuration (signoff/qmod.toml, [spice]). This deck asks
-* for KLU and for 0.01 fF from every node to ground (cshunt): under KLU alone the run at slow stopped at the
-* first comparator decision (3.8 ns, 'timestep too small' on vdd), and under the sparse solver alone the run at
-* fast stopped at 169 ns; with both, the three corners ran to the end. 0.01 fF is far below any node's own
-* device and wire capacitance. The control block makes a run that stops short again once with the sparse
-* solver (docs/design-notes.md, "The whole-modulator run stopped short").
-.options klu cshunt=1e-17
+* Integration and tolerances come from the sign-off configuration (signoff/qmod.toml, [spice]); the solver
+* (KLU with cshunt) from the shared fixture, mod_fixture.inc. The control block makes a run that stops short
+* again once with the sparse solver.
 
 * --- PARAMETERS (the tone and the length; the rest is the shared fixture) ----------------------------
 .param fin = 0.257169

@@ -4,6 +4,13 @@
 * block, which reads tstop, rec0 and rec1 through .csparam (a control block sees no .param).
 * Bench conditions: architecture.md section 6.
 
+* --- OPTIONS ----------------------------------------------------------------------------------------
+* KLU and 0.01 fF from every node to ground (cshunt): under KLU alone the run at slow stopped at the first
+* comparator decision (3.8 ns, 'timestep too small' on vdd), and under the sparse solver alone the run at fast
+* stopped at 169 ns; with both, the three corners ran to the end. 0.01 fF is far below any node's own device
+* and wire capacitance (docs/design-notes.md, "The whole-modulator run stopped short").
+.options klu cshunt=1e-17
+
 * --- PARAMETERS -------------------------------------------------------------------------------------
 .param T = 15.0916n
 .param amp = 0.2

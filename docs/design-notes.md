@@ -218,7 +218,7 @@ unless a note says otherwise.
   Then CI on a fresh clone of 9002520 (the sparse solver first) ended SIGNOFF FAIL on qmod's spec after 107
   minutes; its log on record holds only the last lines, so which row failed is not known here (the mod run at
   slow, which had not ended after 80 minutes in the run before, is the likely one). Second fix: the mod and
-  mod_short decks ask for KLU with cshunt = 0.01 fF (a capacitor from every node to ground). A 6 ns copy of the
+  mod_short decks ask for KLU with cshunt = 0.01 fF (a capacitor from every node to ground; the line is in their shared fixture, mod_fixture.inc). A 6 ns copy of the
   slow deck under KLU stopped at 3.83 ns as before (43 s); with cshunt, with a 20 ps largest step, or with
   XMDD (the supply decap's gate capacitor) as an ideal capacitor it ran through. The whole 264-cycle runs with
   KLU and cshunt, directly in ngspice on the CI run's netlists (OTA1 from its schematic), eight runs on eight
