@@ -36,11 +36,11 @@ set NF_SRC   24;  set L_SRC  0.5 ;# XM7..XM10 48u/0.5
 set NF_CASP  120; set L_CASP 0.4; set W_CASP 4.0 ;# XM11 XM12 480u/0.4 in 4 um fingers
 set NF_RF    2;   set L_RF   0.4 ;# XM13 4u/0.4
 set NF_RS    3;   set L_RS   1.5 ;# XM14 6u/1.5
-set NF_BT    32;  set L_BT   0.5 ;# XM15 XM20 64u/0.5
+set NF_BT    40;  set L_BT   0.5 ;# XM15 XM20 80u/0.5
 set NF_BIN   6;   set L_BIN  0.5 ;# XM16 XM17 XM21 XM22 12u/0.5
 set NF_MIR   16;  set L_MIR  1.0 ;# XM18 XM19 XM23 XM24 32u/1
-set C_CC     14.1                ;# XCC1 XCC2 cap_cmim 14.1 x 14.1
-set C_CD     14.1                ;# XCD (outp to outn) cap_cmim 14.1 x 14.1
+set C_CC     16.3                ;# XCC1 XCC2 cap_cmim 16.3 x 16.3
+set C_CD     11.5                ;# XCD (outp to outn) cap_cmim 11.5 x 11.5
 set C_CMFB   8.1                 ;# XCcp XCcn XCsp XCsn cap_cmim 8.1 x 8.1
 set W_TG     2.0;  set L_SW 0.13 ;# CMFB transmission gates 2u/0.13
 set W_RC     1.0                 ;# XRN XRP 1u/0.13
@@ -315,11 +315,14 @@ row $P $W_CASP [list $a $b $b $a] VDD 0.9 {outn s1 s2 outp}
 well
 channel
 # Cc on g1 and g2, right of the channel
+# (placed by their sizes: each Metal5 bottom plate is the side plus 1.2 um, 2.7 um apart, the lowest from 4.35 um)
 set xcap [expr {$::XC + 0.9 * [llength $::nets] + 12.0}]
-cap $C_CC $xcap 12.0 g1 VSS
-cap $C_CC $xcap 30.0 g2 VSS
+set ycc1 [expr {4.35 + $C_CC / 2.0 + 0.6}]
+set ycc2 [expr {$ycc1 + $C_CC + 1.2 + 2.7}]
+cap $C_CC $xcap $ycc1 g1 VSS
+cap $C_CC $xcap $ycc2 g2 VSS
 # the outputs' differential capacitor above them, its plates on the two output trunks
-cap $C_CD $xcap 48.0 outp outn
+cap $C_CD $xcap [expr {$ycc2 + ($C_CC + $C_CD) / 2.0 + 1.2 + 2.7}] outp outn
 finish {VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp} build/layout/ota1_amp.gds
 
 # ---------------------------------------------------------------------------------------------

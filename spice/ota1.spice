@@ -16,10 +16,13 @@
 * Budget (slow corner unless said): beta x fu >= 300 MHz in transfer with the pair's own input
 * capacitance (CF1 = 2.4 pF, 0.9 pF of array a side); A0 >= 60 dB; PM >= 65 deg in hold, transfer
 * and reset; input-pair offset sigma ~0.2 mV (Avt 2.2 mV um over 90 um^2), sinks, sources and boosters
-* below it; ~1.76 mA at tt (tail 700 uA, 2 x ~240 uA folded branches, 2 x 160 uA boosters, 10 uA replica).
-* A0 >= 60 dB also at the crossed corners (1.08 V at 85 C the least: 60.1 dB at ss, 61.6 dB at ff, extracted).
-* Met (ota1 bench, schematic): PM 67.2 / 68.3 / 64.3 deg in hold at tt / slow / fast. Not met: beta x fu in
-* transfer is 245 / 255 / 240 MHz (XCD trades it for phase margin; settling at slow 0.021%, the row's 0.05%).
+* below it; 1.82 mA at tt (tail 700 uA, 2 x ~240 uA folded branches, 2 x 200 uA boosters, 10 uA replica).
+* A0 >= 60 dB also at the crossed corners (1.08 V at 85 C the least: 60.04 dB at ss, 61.6 dB at ff).
+* Measured on the drawn cells (ota1 bench, the three leaves' joined extractions, bias schematic): A0 64.4 / 63.1 /
+* 65.3 dB at tt / slow / fast; PM 64.1 / 65.0 / 61.7 deg in hold (transfer 68.0 / 70.4 / 65.2), so the 65 deg
+* budget is missed in hold at tt and fast (the sign-off's row is 60 deg); beta x fu in transfer 277 / 291 / 268 MHz,
+* under the 300 MHz budget; settling at slow 0.0013% against the row's 0.05%. At the crossed corners the
+* settling is missed at ff (docs/design-notes.md, layout of OTA1).
 
 .subckt ota1_amp VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp
 XM0 tail vbp VDD VDD sg13_lv_pmos w=280u l=0.5u ng=140 as=0 ad=0
@@ -65,32 +68,38 @@ XM12 outp vbcp s2 VDD sg13_lv_pmos w=480u l=0.4u ng=120 as=0 ad=0
 * the booster's gain (~8). ref is a replica of the folding node: an NMOS follower at the cascode bias vbcn and
 * its density over a sink at vbn, so the sinks keep the Vds that the bias cell leaves them (~0.2 V). Cc holds
 * each cascode gate near AC ground above the booster's loop crossover (~95 MHz, PM ~100 deg with the outputs
-* loaded): without it the gate follows f1 through Cgs and the main loop lost 10 deg of margin. The booster's
+* loaded, on the schematic with 160 uA and 0.3 pF; not measured at the present sizes): without it the gate
+* follows f1 through Cgs and the main loop lost 10 deg of margin. The booster's
 * current sets how fast its gate returns after the step slews the amplifier (the cascode on the slewing side
 * cuts off, and the booster pulls its gate down): settling error at slow 0.35% with 60 uA a side, 0.048% with
-* 120 uA, 0.016% with 160 uA; a faster booster (less Cc) costs the main loop's phase margin.
+* 120 uA, 0.016% with 160 uA (schematic); a faster booster (less Cc) costs the main loop's phase margin. On the
+* drawn cells, whose f1 and f2 carry ~190 fF of wiring, 200 uA with 0.4 pF (settle 0.0013% at slow).
 XM13 VDD vbcn ref VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=0 ad=0
 * replica follower, 10 uA at 2.5 uA/um and L = 0.4 um as the bias cell's cascode diode: ref = vbcn - Vgs
 XM14 ref vbn VSS VSS sg13_lv_nmos w=6u l=1.5u ng=3 as=0 ad=0
 * replica sink, 10 uA (copy of the bias diode)
-XM15 bt1 vbp VDD VDD sg13_lv_pmos w=64u l=0.5u ng=32 as=0 ad=0
-* booster tail 160 uA at the bias density (Vsd only ~0.11 V at slow, where it gives ~135 uA)
+XM15 bt1 vbp VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=0 ad=0
+* booster tail 200 uA at the bias density: with the drawn folding nodes the booster must pull its cascode's
+* gate back faster after the slew (64 um, 160 uA: settle 0.0372% at slow but 0.114% at ss 85 C 1.08 V, extracted)
 XM16 g1 f1 bt1 VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=0 ad=0
 * booster input on f1 (inverting to g1): n-well at VDD, so its body effect raises Vsg and leaves its drain
 * (g1 = f1 + Vgs of the cascode) ~0.3 V of Vsd at slow; 6 um^2 keep ~45 fF on f1. 12 um (was 8): 36 mV less
-* Vsg gives the tail 0.15 V (0.11 V at ss 85 C 1.08 V, in triode: 130 of 160 uA) and the booster more gm;
+* Vsg gives the tail 0.15 V and the booster more gm (at 200 uA the tail has 0.125 V at ss 85 C 1.08 V, in
+* triode: 170 of 200 uA, extracted);
 * 24 um made the booster loop too fast for the main loop (PM 56.5 deg at fast). Offset (Pelgrom, not
 * simulated): ~2.3 mV sigma on f1 with the mirror's, ~0.16 mV at the input through the sinks' gds
 XM17 d1 ref bt1 VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=0 ad=0
 * booster input on ref, same size
 XM18 d1 d1 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
-* booster mirror diode, 80 uA: L = 1 um for the booster's gain (its ro against the input device's). L = 2 um
+* booster mirror diode, 100 uA: L = 1 um for the booster's gain (its ro against the input device's). L = 2 um
 * gave 1 dB more A0 and 2.8 deg more PM, but its slower pole (d1) left settling at slow at 0.32%
 XM19 g1 d1 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * booster mirror output, same size
-XCC1 g1 VSS cap_cmim w=14.1u l=14.1u
-* Cc 0.3 pF: twice the cascode's Cgs, so its gate moves ~1/3 as much as f1 at the loop crossover
-XM20 bt2 vbp VDD VDD sg13_lv_pmos w=64u l=0.5u ng=32 as=0 ad=0
+XCC1 g1 VSS cap_cmim w=16.3u l=16.3u
+* Cc 0.4 pF: holds the cascode's gate against f1 at the loop crossover and damps the booster's loop, whose second
+* pole is on the drawn f1 (0.3 pF rang: settle 0.0757% at slow, extracted); the 200 uA tail keeps it fast enough
+* at ss 85 C 1.08 V (settle 0.042%), not at ff 85 C 1.08 V wcs (0.083%)
+XM20 bt2 vbp VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=0 ad=0
 * the other side's booster (f2 to g2), the same devices
 XM21 g2 f2 bt2 VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=0 ad=0
 * booster input on f2
@@ -100,12 +109,13 @@ XM23 d2 d2 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * booster mirror diode
 XM24 g2 d2 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * booster mirror output
-XCC2 g2 VSS cap_cmim w=14.1u l=14.1u
-* Cc on g2
-XCD outp outn cap_cmim w=14.1u l=14.1u
-* 0.3 pF across the outputs (0.6 pF a side to the differential loop, none to the common-mode loop): it lowers
-* the differential crossover (transfer 300 to 240 MHz at fast) for 3.7 deg of phase margin without slowing the
-* boosters or adding a node (the 720 um PMOS cascodes gave the margin too, with a slow doublet)
+XCC2 g2 VSS cap_cmim w=16.3u l=16.3u
+* Cc 0.4 pF on g2
+XCD outp outn cap_cmim w=11.5u l=11.5u
+* 0.2 pF across the outputs (0.4 pF a side to the differential loop, none to the common-mode loop): it lowers
+* the differential crossover for phase margin without slowing the boosters or adding a node (the 720 um PMOS
+* cascodes gave the margin too, with a slow doublet); 0.3 pF slewed slower (settle 0.0578% at slow against
+* 0.0365% with 0.2 pF, Cc 0.4 pF, extracted)
 .ends ota1_amp
 
 * Switched-capacitor CMFB: Cc (always on) from each output to cmc; Cs a side is charged to vcm - vbp in
