@@ -13,6 +13,11 @@ qmod stage-1 settling: the largest step (array A into the I integrator, cycle 4)
 *     still 0.73 V one cycle after reset against vcm 0.54 V, vbp and vgcm relax). It scales with the step, so
 *     it counts, but only over the hold: held 225 ns it reaches 0.55% (design notes, the whole modulator).
 *   drift_mv: the step-independent part's move over the hold (the zero-step run: offset, injection, leakage).
+*   kick_pct: the largest excursion of d against the step's direction after P2 rises (67.80 to 74.80 ns),
+*     from its value before (67.75 ns), in percent of the step: the array's charge kicking the virtual ground,
+*     carried to the output by CF1 (negative: d never moved against the step).
+*   slew_mv_ns: d's steepest slope in the step's direction over the same phase, from one 50 ps grid point to
+*     the next (the differential output's slew rate).
 *   t_dac_ns: from PL's rise (50%) to array A's code bit ca0 at the switch drivers (50%), on a code change;
 *   dac_margin_ns: what is left of phase 1 when that bit arrives (P2 rises at 7.5 ns).
 * The step: cycle 4 (LO state 0, A -> I straight), IF held at its -6 dBFS peak (+0.4 V differential) and the
@@ -163,24 +168,45 @@ foreach rt 1e-4 3e-4
   tran 50p 88.8n 0 0.2n
   let y = v(oip) - v(oin)
   linearize y
-  * d: the step-dependent part, on the grid
-  let d = {$ps}.y - y
-  let step = d[1776] - d[1355]
-  let err = 100 * vecmax(abs(d[1496,1776] - d[1496])) / abs(step)
-  if $rt eq 1e-4
-    let error_pct = err
-    let step_mv = 1e3 * step
-    let tail_pct = 100 * abs(d[1496] - d[1480]) / abs(step)
-    let flat_pct = 100 * abs(d[1776] - d[1636]) / abs(step)
-    let drift_mv = 1e3 * (y[1776] - y[1496])
-    echo "error_pct = $&error_pct"
-    echo "step_mv = $&step_mv"
-    echo "tail_pct = $&tail_pct"
-    echo "flat_pct = $&flat_pct"
-    echo "drift_mv = $&drift_mv"
+  * d: the step-dependent part, on the grid. An index past a vector's end reads its last value without an
+  * error, so the figures are printed only when both runs reached the end of the grid (1777 points); else
+  * none is, and the row has no figure.
+  let n_step = length({$ps}.y)
+  let n_zero = length(y)
+  let n_ok = 0
+  if n_step = 1777
+    if n_zero = 1777
+      let n_ok = 1
+    end
+  end
+  if n_ok = 0
+    echo "Error: the runs hold $&n_step and $&n_zero grid points, not 1777: no figures"
   else
-    let error_pct_rt3e4 = err
-    echo "error_pct_rt3e4 = $&error_pct_rt3e4"
+    let d = {$ps}.y - y
+    let step = d[1776] - d[1355]
+    let err = 100 * vecmax(abs(d[1496,1776] - d[1496])) / abs(step)
+    if $rt eq 1e-4
+      let error_pct = err
+      let step_mv = 1e3 * step
+      let tail_pct = 100 * abs(d[1496] - d[1480]) / abs(step)
+      let flat_pct = 100 * abs(d[1776] - d[1636]) / abs(step)
+      let drift_mv = 1e3 * (y[1776] - y[1496])
+      * the kick and the slew: d on the grid from 67.80 ns (k = 1356) to 74.80 ns (1496), signed so that
+      * the step is positive
+      let sg = step / abs(step)
+      let kick_pct = 100 * vecmax(-sg * (d[1356,1496] - d[1355])) / abs(step)
+      let slew_mv_ns = 1e3 * vecmax(sg * (d[1357,1496] - d[1356,1495])) / 0.05
+      echo "error_pct = $&error_pct"
+      echo "step_mv = $&step_mv"
+      echo "tail_pct = $&tail_pct"
+      echo "flat_pct = $&flat_pct"
+      echo "drift_mv = $&drift_mv"
+      echo "kick_pct = $&kick_pct"
+      echo "slew_mv_ns = $&slew_mv_ns"
+    else
+      let error_pct_rt3e4 = err
+      echo "error_pct_rt3e4 = $&error_pct_rt3e4"
+    end
   end
 end
 .endc
