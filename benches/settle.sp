@@ -159,6 +159,8 @@ foreach rt 1e-4 3e-4
     echo "dac_margin_ns = $&dac_margin_ns"
   end
   let y = v(oip) - v(oin)
+  let reached = vecmax(time) gt 88.79e-9
+  set reach_step = "$&reached"
   linearize y
   set ps = $curplot
   * the zero step: the comparators kept at the highest code in cycle 4
@@ -167,20 +169,20 @@ foreach rt 1e-4 3e-4
   option reltol = $rt klu
   tran 50p 88.8n 0 0.2n
   let y = v(oip) - v(oin)
+  let reached = vecmax(time) gt 88.79e-9
+  set reach_zero = "$&reached"
   linearize y
-  * d: the step-dependent part, on the grid. An index past a vector's end reads its last value without an
-  * error, so the figures are printed only when both runs reached the end of the grid (1777 points); else
-  * none is, and the row has no figure.
-  let n_step = length({$ps}.y)
-  let n_zero = length(y)
+  * d: the step-dependent part, on the grid. A run that stopped short is still linearised onto the whole grid
+  * (padded with zeros), and an index past a vector's end reads its last value without an error, so the
+  * figures are printed only when both runs reached 88.8 ns; else none is, and the row has no figure.
   let n_ok = 0
-  if n_step = 1777
-    if n_zero = 1777
+  if $reach_step = 1
+    if $reach_zero = 1
       let n_ok = 1
     end
   end
   if n_ok = 0
-    echo "Error: the runs hold $&n_step and $&n_zero grid points, not 1777: no figures"
+    echo "Error: a run stopped before 88.8 ns (step run reached: $reach_step, zero step: $reach_zero): no figures"
   else
     let d = {$ps}.y - y
     let step = d[1776] - d[1355]
