@@ -433,6 +433,13 @@ unless a note says otherwise.
   give sign_db 34.17 dB, amplitude 0.218 V, and the run log power_mw 4.49 mW over the 64 cycles). Fix: bench-only
   B-source probes put each integrator's virtual-ground common mode on a node of its own, and .meas averages those.
   Superseded: the decks now take every figure in the control block (the note on simulating twice above).
+- **The settle bench's kick and slew (design review G2), and a stopped run that printed figures.** The bench
+  prints kick_pct (the largest excursion of d against the step's direction after P2 rises, in percent of the
+  step) and slew_mv_ns (d's steepest slope in the step's direction, grid point to grid point) beside the error,
+  from the same runs. A diagnostic copy of the slow deck that stopped with 'Timestep too small' at 3.67 ns still
+  printed step_mv = 0 and drift_mv: `linearize` puts a stopped run on the whole grid of its tran line, padded with
+  zeros, and an index past a vector's end reads its last value without an error. Fix: each run records whether
+  it reached 88.8 ns (before it is linearised), and no figure is printed unless both did.
 
 ## Stage-1 offset under mismatch (benches/s1_offset.sp, row s1_offset)
 
@@ -644,6 +651,64 @@ Failures met while drawing s1net (each from `signoff run signoff/s1net.toml` or 
   not the schematic's ten units; and the planted fault of ota1_pm (ota1_cascode_length, a patch to the schematic)
   would no longer reach the simulated netlist, so it must become a patch to layout/ota1.tcl with the extraction
   rebuilt. Attempt 1 of 3 on the drawn cell's settling is this one.
+- **Attempt 2 of 3 on the drawn cell's settling: booster tails 200 uA, Cc 0.4 pF, 0.2 pF across the outputs
+  (kept; the modulator's benches now simulate the drawn OTA1).** XM15 / XM20 64 to 80 um (40 fingers of 2 um,
+  200 uA at the bias density), XCC1 / XCC2 0.3 to 0.4 pF (16.3 um), XCD 0.3 to 0.2 pF (11.5 um), in
+  spice/ota1.spice and layout/ota1.tcl (the caps placed by their sizes). `signoff run signoff/ota1.toml`
+  (build/signoff/ota1): SIGNOFF PASS, DRC 0 and LVS match on the three leaves, ota1_a0 64.54 / 63.23 / 65.40 dB
+  at tt / slow / fast on Magic's extraction. Wiring (joined extraction) on f1 / f2 187.5 / 198.1 fF, g1 / g2
+  73.0 / 80.5 fF, outp / outn 184.0 / 178.1 fF; ota1_amp 23,452 um^2. qmod.toml and sweeps/crossed.toml give
+  ota1_amp, ota1_cmfb and ota1_rst their layout, parasitics = "c" and `extracted` keys (the joined netlists of
+  `make extracted`). Measured there (`signoff sim`, one bench at one corner, OTA1 extracted, bias and the other
+  blocks but s1net schematic):
+  - ota1 bench, `signoff sim signoff/qmod.toml ota1 --corner C --out build/a2_ota1_C`: pm in hold 64.10 / 65.03 /
+    61.70 deg at tt / slow / fast (crossover 368 / 397 / 344 MHz), in transfer 67.98 / 70.44 / 65.19 deg (277 /
+    291 / 268 MHz); cmfb pm hold 84.29 / 89.08 / 87.10, transfer 94.19 / 93.78 / 95.12, reset in phase 1 100.87 /
+    100.80 / 110.64, in phase 2 109.93 / 101.79 / 118.54 deg; a0 64.40 / 63.07 / 65.28 dB; OTA1's supply current
+    (the bench's clocked copy, bias cell apart) 1824 / 1688 / 1864 uA. All rows met (60 deg, 60 dB); the file's
+    own 65 deg budget is missed in hold at tt and fast.
+  - settle, `signoff sim signoff/qmod.toml settle --corner slow --out build/a2_settle_slow` (and the same again
+    with the bench's final guard, build/a2_settle_slow_v2, every figure equal): error 0.00128%
+    (0.00134% at reltol 3e-4), step 298.78 mV, tail_pct 0.0279%, kick_pct 35.4%, slew_mv_ns 240.8, dac_margin
+    3.43 ns. Met (0.05%).
+  - crossed corners, `signoff sim sweeps/crossed.toml settle|ota1 --corner C --out build/a2_x_settle_C` (and
+    build/a2_x_ota1_C): settle 0.0375% at ss -40 C 1.08 V bcs (0.0394% at 3e-4), 0.0831% at ff 85 C 1.08 V wcs
+    (0.0841%), 0.0425% at ss 85 C 1.08 V (0.0439%), 0.207% at ff -40 C 1.32 V (0.211%), against 0.05%: missed at
+    both ff crossings; tail_pct 0.103 / 0.100 / 0.138 / 0.078%, kick_pct 34.4 / 50.0 / 43.5 / 51.7%, slew_mv_ns
+    279 / 270 / 259 / 311. ota1 pm (the worse of hold and transfer) 62.25 / 66.88 / 64.85 / 62.47 deg, cmfb pm
+    85.10 to 89.62 deg, a0 63.36 / 61.57 / 60.04 / 67.86 dB, in the same order. The booster tail at ss 85 C 1.08 V
+    has 0.125 V of Vsd and carries 170 of its 200 uA (an operating point of that ota1 deck, plain ngspice).
+  Cause of the two misses, from the waveforms (plain ngspice copies of the two settle decks, the reltol 1e-4
+  pair, the same figures as the runs above, d and the step run's f1, f2, g1, g2 written out): in the slew one
+  input device carries the whole 700 uA tail while its sink takes 650 uA, so that side's cascode cuts off, its
+  folding node rises (f2 0.25 to 0.55 V at ff -40 C 1.32 V) and its booster drives the cascode's gate to the rail
+  (g2 0.60 to 0.23 V). When the slew ends the gate must climb back through 0.4 pF; meanwhile f2 falls to 0.10 V
+  (the sink in triode) and the output overshoots: +16.6% of the step at 71.5 ns, 3.7 ns after P2 rises, then a
+  ring of ~5 ns period in g1 and g2 (+0.23% at 74.0 ns, 0.155% at the end of the phase, -0.05% at 76.5 ns). At
+  ff 85 C 1.08 V wcs the overshoot is +2.5% at 71.5 ns and decays with 0.9 to 1.2 ns (the transfer crossover is
+  242 MHz there, 0.66 ns), the gates' return adding to it: 0.083% at the end of the phase. At slow the same
+  large-signal recovery is damped and done (0.0013%). Diagnostic copies of those decks (the joined extraction with
+  one size edited): the tail XM0 at 600 uA (240 um), below the sinks, so that no cascode cuts off, read 0.0018% at
+  ff -40 C 1.32 V, but 0.39% at ff 85 C 1.08 V wcs and 0.25% at slow: with 300 uA a side the sinks leave 350 uA
+  to branches whose PMOS sources give ~240 uA, and the operating point moves (step_mv 297.5 against 298.8).
+  With the four PMOS source halves also 48 to 70 um (to give the branches that 350 uA) ff 85 C 1.08 V wcs read
+  0.061% and ff -40 C 1.32 V 0.149% (step_mv 294.1 / 295.2), and the slow deck stopped with 'Timestep too small'
+  at 3.67 ns: so the cut-off is not shown to be the whole cause, and a lower tail is not the mend.
+  Not run on these sizes: mod, mod_short (spice/qmod.spice holds OTA1) and s1_offset, and
+  the crossed corners' other benches. Attempt 2 of 3; the locked rows (settle at slow, ota1_pm, ota1_cmfb_pm,
+  ota1_a0) are met, so no third attempt was made for them; the crossed corners' misses are on signoff/pending
+  (crossed-corners). Next for those: keep the boosters out of their rails in the slew, a clamp on the boosters'
+  outputs so that a cascode's gate cannot fall to the rail, or sinks above the tail (XM3 / XM4, sized for offset
+  elsewhere) with the PMOS sources rebalanced, each tried first in diagnostic copies at both ff crossings and slow.
+- **The planted fault ota1_cascode_length on the drawn OTA1.** With OTA1 simulated from its extraction a patch
+  to the schematic alone no longer reaches the simulated netlist (the joined extraction must also match its
+  schematic). Fix: the patch types 4 for 0.4 in both spice/ota1.spice (XM5, XM6) and layout/ota1.tcl (L_CASN),
+  and the [[fault]] has `build = "make layout extracted"`. `signoff run signoff/qmod.toml --only faults -j 3
+  --out build/a2_faults`: the patched copy rebuilt its layout and extraction (XM5 / XM6 extracted at l = 4 um) and
+  its ota1 runs read pm_deg 14.03 / 17.11 / 8.52 deg at tt / slow / fast against 60 (FAIL, the row caught). The
+  same check then starts a clean run of every row of qmod.toml (the whole-modulator runs among them, most of an
+  hour); it was stopped there, so the check did not reach its verdict. Without the patch ota1_pm reads 64.10 /
+  65.03 / 61.70 deg (the ota1 runs above).
 - **Open: no dummies, and the CMFB's capacitors are stacked, not in a common centroid.** The sinks' 195 fingers
   are odd: three rows of 24 + 24 and one of 25 + 26, a centroid off by a finger.
 
@@ -679,6 +744,11 @@ extracted, the rest schematic). What failed (figures from that run):
   other rows met there: ota1 hold-state pm 65.3 to 69.6 deg, a0 60.01 to 67.99 dB; ota2 a0 51.19 to 56.58 dB;
   comp_decision 0.233 to 0.804 ns; switch_pole 0.057 to 0.172 ns; bootstrap stress 1.31 to 1.57 V; mod_short
   (64 cycles) vg_cm 9.2 / 11.3 / 5.9 mV at ss -40 C bcs / ff 85 C wcs / ss 85 C, sign_db 33.2 / - / 36.1 dB.
+- **Settling at the crossed corners on the drawn OTA1 (open; layout notes, attempt 2 of 3 on the drawn cell).**
+  `signoff sim sweeps/crossed.toml settle --corner C` (OTA1 and s1net extracted): 0.0375% at ss -40 C 1.08 V bcs,
+  0.0831% at ff 85 C 1.08 V wcs, 0.0425% at ss 85 C 1.08 V, 0.207% at ff -40 C 1.32 V against 0.05%: the two ff
+  crossings miss, the ss ones are met (ss -40 C bcs read 0.052% on OTA1's schematic). ota1 at the same four:
+  pm 62.25 to 66.88 deg, a0 60.04 to 67.86 dB, met. Cause and next: the layout notes.
 
 ## Sequencer (qseq)
 
