@@ -27,7 +27,7 @@ XMN2 vbp vbn VSS VSS sg13_lv_nmos w=6u l=1.5u ng=3 as=0 ad=0
 XMP2 vbp vbp VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0 ad=0
 * PMOS reference diode, 10 uA: 2.5 uA/um at L = 0.5 um in 2 um fingers, as every OTA tail and source
 
-* --- NMOS cascode bias: vbcn = Vgs(cascode density) + 0.17 V ---------------------------------------
+* --- NMOS cascode bias: vbcn = Vgs(cascode density) + 0.2 V ----------------------------------------
 XMP3 vbcn vbp VDD VDD sg13_lv_pmos w=4u l=0.5u ng=2 as=0 ad=0
 * 10 uA into the cascode diode (copy of XMP2)
 XMN3 vbcn vbcn sn3 VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=0 ad=0
@@ -35,7 +35,7 @@ XMN3 vbcn vbcn sn3 VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=0 ad=0
 XR3 sn3 VSS VSS rppd w=0.5u l=38.5u b=0
 * 20 kohm x 10 uA = 0.2 V: the Vds left to the OTA sinks (above their ~0.15 V Vdsat at slow)
 
-* --- PMOS cascode bias: vbcp = VDD - 0.17 V - Vsg(cascode density) ---------------------------------
+* --- PMOS cascode bias: vbcp = VDD - 0.2 V - Vsg(cascode density) ----------------------------------
 XR4 VDD sp4 VSS rppd w=0.5u l=38.5u b=0
 * 20 kohm x 10 uA = 0.2 V: the Vsd left to the OTA PMOS sources (Vdsat ~0.15 V at slow)
 XMP4 vbcp vbcp sp4 VDD sg13_lv_pmos w=8u l=0.4u ng=4 as=0 ad=0

@@ -45,7 +45,8 @@ XP1D VDD VSS P1D ph1d ph1db clkpair wf=20u
 XP2 VDD VSS P2 ph2 ph2b clkpair wf=14u
 * ph2d/ph2db: 0.1 pF each (swdrv reference gates)
 XP2D VDD VSS P2D ph2d ph2db clkpair wf=8u
-* phl/phlb (the latch clock pl, plb): 0.1 pF each (six StrongARM tails and resets)
+* phl/phlb (the latch clock pl, plb): 0.1 pF each (the six double-tail comparators: plb gates each one's 8 um
+* first-stage tail and its two 1 um integrating-node resets, pl its latch's three 1 um resets)
 XPL VDD VSS PL phl phlb clkpair wf=8u
 * rst/rstb: 0.1 pF each (integrator resets); rst is the complement of RSTN
 XRS VDD VSS RSTN rstb rst clkpair wf=8u

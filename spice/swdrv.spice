@@ -15,12 +15,14 @@
 * 7.5 ns), so hi and lo are never on together, and nothing is on outside phase 2.
 * The p-side reference switches (PMOS on hib, NMOS on lo) are one gate from the rails, the n-side
 * ones (PMOS on lob, NMOS on hi) two: both pairs of a unit switch together.
-* Budget (slow): edges ~0.15 to 0.2 ns into ~40 fF (stage 1) and ~15 fF (stage 2); the same gates serve
-* both (one size: the stage-2 loads get faster edges). Rail loads: ph2d and ph2db 12 gate inputs each
-* (~60 to 90 fF), ph2 8 (~40 fF). 192 devices.
+* Budget (slow): edges ~0.15 to 0.2 ns into ~40 to 60 fF (stage 1: hib's load is one 32 um reference PMOS,
+* 27 fF off and 45 fF on in the kit's small-signal model at ss -40 C, 31 fF averaged over the swing by its gate
+* charge, with this cell's inverter input, ~9 to 11 fF, and ~3 fF of s1net's extracted wire) and ~15 fF
+* (stage 2); the same gates serve both (one size: the stage-2 loads get faster edges). Rail loads: ph2d and
+* ph2db 12 gate inputs each (~60 to 90 fF), ph2 8 (~40 fF). 192 devices.
 
 * --- gates ---
-* NAND2: series NMOS 2 um each; drives ~40 fF (hib) or the inverter after it
+* NAND2: series NMOS 2 um each; drives hib (~40 to 60 fF, above) and the inverter after it
 .subckt sd_nand2 VDD VSS a b y
 XMN1 y a n1 VSS sg13_lv_nmos w=2u l=0.13u ng=1
 XMN2 n1 b VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
