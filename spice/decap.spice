@@ -8,8 +8,14 @@
 * 12.2 pF typical (1.5 fF/um^2), 11 pF at bcs (-10%), so >= 10 pF at every corner. The reference
 * switches of stage 1 draw up to ~3 x 300 fF x 0.4 V = 0.36 pC a phase from VREFP or VREFN: 30 mV
 * on 12 pF at first, recovered through the bench's 10 ohm in ~0.12 ns (architecture, design review).
-* VDD gets an NMOS gate capacitor, 1600 um^2 of thin oxide: 19.7 pF at ss, -40 C (12.3 fF/um^2, read
-* from a small-signal run of the kit's model), four times denser than MIM. (A 127 x 127 um cmim on VDD,
+* VDD gets an NMOS gate capacitor, 1600 um^2 of thin oxide: 19.5 / 20.1 / 20.8 pF at ss -40 C 1.08 V / tt /
+* ff 85 C 1.32 V (12.2 to 13.0 fF/um^2, read from a small-signal run of the kit's model at 10 MHz), four times
+* denser than MIM. Its gate length is set by the channel under it: the charge reaches the middle of each gate
+* through the inverted channel (2.1 / 2.7 / 3.5 kohm a square at those corners, the kit's model in triode at
+* VGS = VDD), a series time constant of R_sq C L^2 / 12. At L = 10 um (the first drawing) that is 0.21 to
+* 0.38 ns (the slowest mode 0.26 to 0.46 ns), longer than the clock drivers' 100 ps edges, which the cap is
+* there for; the kit's PSP has no non-quasi-static effect, so a simulation credits all of it anyway. At
+* L = 1 um it is 2 to 4 ps, and the model's full credit is right. (A 127 x 127 um cmim on VDD,
 * the first cut, stalled the whole-modulator transient at slow with 'timestep too small' on vdd: its
 * 55 mohm series resistance against 26 pF is a 1.4 ps pole on the busiest node; docs/design-notes.md.)
 * Device count: 1 MOS, 5 cap_cmim.
@@ -20,5 +26,5 @@ XCRN VREFN VSS cap_cmim w=90u l=90u     ; as XCRP
 XCCM VCM VSS cap_cmim w=90u l=90u       ; 12.2 pF: the CMFB capacitors' kicks
 XCGC vgcm VSS cap_cmim w=90u l=90u      ; 12.2 pF: array A's right plates and the resets draw from it
 XCGB vgb VSS cap_cmim w=90u l=90u       ; 12.2 pF: array B's right plates draw 3 x 0.3 pF x ~0.2 V a cycle
-XMDD VSS VDD VSS VSS sg13_lv_nmos w=160u l=10u ng=16 as=0 ad=0 ; 19.7 pF at ss, clock-driver edges; long L
+XMDD VSS VDD VSS VSS sg13_lv_nmos w=1600u l=1u ng=160 as=0 ad=0 ; 1600 um^2, 19.5 pF at ss; L = 1 um: channel RC 2 to 4 ps against 100 ps edges (10 um: 0.2 to 0.4 ns); 10 um fingers
 .ends decap

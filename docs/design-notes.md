@@ -433,6 +433,19 @@ unless a note says otherwise.
   give sign_db 34.17 dB, amplitude 0.218 V, and the run log power_mw 4.49 mW over the 64 cycles). Fix: bench-only
   B-source probes put each integrator's virtual-ground common mode on a node of its own, and .meas averages those.
   Superseded: the decks now take every figure in the control block (the note on simulating twice above).
+- **The supply decap's gate was 10 um long, slower than the edges it is for (design review, G3's smaller
+  repairs; mended).** XMDD, 1600 um^2 of NMOS gate on VDD, had L = 10 um: the charge reaches the middle of the gate
+  through the inverted channel, 2.1 / 2.7 / 3.5 kohm a square at ss -40 C 1.08 V / tt / ff 85 C 1.32 V (the kit's
+  model in triode at VGS = VDD, a scratch ngspice deck), with 12.2 to 13.1 fF/um^2, a series time constant
+  R_sq C L^2 / 12 of 0.21 to 0.38 ns (the slowest mode, L^2 / pi^2, 0.26 to 0.46 ns), against the clock drivers'
+  100 ps edges. The kit's PSP has no non-quasi-static effect, so every simulation credited all of it. Fix: the
+  same area in 1 um gates, 160 fingers of 10 um (2 to 4 ps): 19.5 / 20.1 / 20.8 pF at those corners (small-signal
+  at 10 MHz, the same deck; 19.6 / 20.2 / 20.9 pF before). mod_short before and after, `signoff sim
+  signoff/qmod.toml mod_short --corner tt --out build/decap_before` and `build/decap_after` (schematic blocks,
+  s1net extracted): the same codes, sign_db 42.798 dB, power 5.1363 / 5.1364 mW, vg_shift 9.9974 / 9.9982 mV,
+  w1 peaks 0.301 / 0.320 V both, 8.8 / 9.4 minutes; at slow (the old cell through a scratch copy of qmod.toml,
+  build/decap_before_slow and build/decap_after_slow): the same codes, sign_db 44.448 dB, vg_shift 0.435 / 0.434
+  mV: a model without the channel's delay cannot show the change, which is for the drawn cell.
 
 ## Stage-1 offset under mismatch (benches/s1_offset.sp, row s1_offset)
 
