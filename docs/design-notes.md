@@ -129,6 +129,38 @@ unless a note says otherwise.
   and booster inputs 12 um (tail at 0.15 V, booster gain 7.4): A0 60.05 dB
   there, settle 0.0168% at slow (schematic). The faster booster cost 0.5 deg at fast (60.6); a 0.3 pF MIM across
   the outputs (differential only) takes the transfer crossover at fast from 310 to 240 MHz: PM 64.3 deg (hold).
+- **OTA1's gain falls with its output swing, under 60 dB at the hot low-supply crossed corners (design review G3;
+  open there).** ota1_a0 read A0 at the common-mode point only, while w1 peaks at 0.35 to 0.38 V differential at
+  -6 dBFS (the mod bench's w1i_pk_v / w1q_pk_v in CI as review G3 gives them; the logs are not in the repository;
+  64-cycle mod_short runs printed 0.301 / 0.320 V at tt and 0.220 / 0.326 V at slow, build/decap_after and
+  build/decap_after_slow). Bench: benches/ota1_swing.sp, the ota1_a0 bench's cell and fixture
+  held by an ideal DC servo at differential outputs from -0.45 to +0.45 V (10 mV grid), A0 from a 10 kHz
+  small-signal run about each held point; row ota1_a0_peak (at least 60 dB, the least A0 over |vout| <= 0.38 V) in
+  qmod.toml and sweeps/crossed.toml. Figures, `signoff sim signoff/qmod.toml ota1_swing --corner C --out
+  build/swing_sch_C` (sweeps/crossed.toml for the crossed corners), schematic, A0 in dB at 0 / +-0.2 / +-0.3 /
+  +-0.35 / +-0.38 / +-0.45 V (symmetric to 0.01 dB): tt 64.67 / 64.26 / 63.47 / 62.59 / 61.71 / 57.87; slow 63.28
+  / 62.87 / 62.18 / 61.45 / 60.71 / 56.77; fast 65.57 / 65.14 / 64.24 / 63.23 / 62.29 / 58.65; ss -40 C 1.08 V bcs
+  63.61 / 63.23 / 62.64 / 62.14 / 61.71 / 59.77; ff 85 C 1.08 V wcs 61.83 / 60.16 / 55.64 / 51.74 / 49.09 / 42.49;
+  ss 85 C 1.08 V 60.25 / 59.50 / 57.59 / 55.39 / 53.45 / 47.28; ff -40 C 1.32 V 68.15 / 67.82 / 67.30 / 66.84 /
+  66.42 / 64.38. The drawn cells (a scratch copy of qmod.toml and of crossed.toml giving ota1_amp, ota1_cmfb and
+  ota1_rst their joined extractions, build/swing_lay_C) read the same to 0.05 dB (a0_peak 61.70 / 60.71 / 62.27
+  at tt / slow / fast, 61.71 / 49.06 / 53.45 / 66.42 at the crossed corners): the extraction is capacitance only.
+  The locked corners hold, slow the least (60.71 dB at +-0.38 V); ff 85 C 1.08 V wcs and ss 85 C 1.08 V miss. Cause
+  (a scratch operating point of the ss 85 C 1.08 V run's deck, schematic, outputs held at +0.38 V): both cascodes
+  leave saturation on the side that swings towards them: the low output (0.340 V) leaves the NMOS cascode 0.130 V
+  of Vds against its 0.155 V Vdsat (folding node at 0.210 V; gds 0.26 to 0.50 mS), the high output (0.720 V) leaves
+  the PMOS cascode 0.116 V of Vsd against 0.150 V (its source node at 0.837 V; gds 0.064 to 0.44 mS); the
+  boosters move their gates by 10 to 13 mV and cannot take that back. A0 is under 60 dB beyond +-0.206 V at ff
+  85 C 1.08 V wcs and +-0.126 V at ss 85 C 1.08 V (the runs' written grids, interpolated), and at ss 85 C 1.08 V it
+  is only 60.25 dB at zero swing: a smaller stage-1 swing (review G3's lower stage-1 scaling, CF1 larger and c1
+  re-derived) would have to take w1's peak to about half at the first corner and a third at the second, so the
+  gain at the common-mode point has to rise there as well. Not mended here (a crossed-corner miss is reported;
+  OTA1 and the loop's capacitors unchanged). The bench's outputs' common mode sits +25 / -11 / +64 mV from vcm
+  at tt / slow / fast and within 0.3 mV of that over the swing (outcm_pk_mv; the same fixture law as ota1_a0,
+  whose a0_db the bench's a0_0_db repeats: 64.665 dB at tt both, `signoff sim signoff/ota1.toml a0 --schematic`,
+  build/a0_sch_tt). The servo holds every grid point within 5 uV (hold_err_mv). Every operating point of every
+  run went through ngspice's gmin stepping, and 1 to 8 of a run's 182 through source stepping after gmin
+  stepping failed; each converged (the bias cell's rppd warns of its vmax during the steps).
 
 ## Comparator, ladder, clock buffer, drivers (comp, ladder, clkbuf, swdrv)
 
