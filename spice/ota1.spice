@@ -73,8 +73,9 @@ XM13 VDD vbcn ref VSS sg13_lv_nmos w=4u l=0.4u ng=2 as=0 ad=0
 * replica follower, 10 uA at 2.5 uA/um and L = 0.4 um as the bias cell's cascode diode: ref = vbcn - Vgs
 XM14 ref vbn VSS VSS sg13_lv_nmos w=6u l=1.5u ng=3 as=0 ad=0
 * replica sink, 10 uA (copy of the bias diode)
-XM15 bt1 vbp VDD VDD sg13_lv_pmos w=64u l=0.5u ng=32 as=0 ad=0
-* booster tail 160 uA at the bias density (Vsd only ~0.11 V at slow, where it gives ~135 uA)
+XM15 bt1 vbp VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=0 ad=0
+* booster tail 200 uA at the bias density: its gate returns faster after the step slews the drawn cell (Vsd only
+* ~0.11 V at slow, where it gives less)
 XM16 g1 f1 bt1 VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=0 ad=0
 * booster input on f1 (inverting to g1): n-well at VDD, so its body effect raises Vsg and leaves its drain
 * (g1 = f1 + Vgs of the cascode) ~0.3 V of Vsd at slow; 6 um^2 keep ~45 fF on f1. 12 um (was 8): 36 mV less
@@ -88,9 +89,10 @@ XM18 d1 d1 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * gave 1 dB more A0 and 2.8 deg more PM, but its slower pole (d1) left settling at slow at 0.32%
 XM19 g1 d1 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * booster mirror output, same size
-XCC1 g1 VSS cap_cmim w=14.1u l=14.1u
-* Cc 0.3 pF: twice the cascode's Cgs, so its gate moves ~1/3 as much as f1 at the loop crossover
-XM20 bt2 vbp VDD VDD sg13_lv_pmos w=64u l=0.5u ng=32 as=0 ad=0
+XCC1 g1 VSS cap_cmim w=16.3u l=16.3u
+* Cc 0.4 pF: with the 200 uA tail it keeps the booster's crossover where 0.3 pF and 160 uA had it; the cascode's
+* gate moves ~1/4 as much as f1 at the loop crossover
+XM20 bt2 vbp VDD VDD sg13_lv_pmos w=80u l=0.5u ng=40 as=0 ad=0
 * the other side's booster (f2 to g2), the same devices
 XM21 g2 f2 bt2 VDD sg13_lv_pmos w=12u l=0.5u ng=6 as=0 ad=0
 * booster input on f2
@@ -100,12 +102,13 @@ XM23 d2 d2 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * booster mirror diode
 XM24 g2 d2 VSS VSS sg13_lv_nmos w=32u l=1u ng=16 as=0 ad=0
 * booster mirror output
-XCC2 g2 VSS cap_cmim w=14.1u l=14.1u
+XCC2 g2 VSS cap_cmim w=16.3u l=16.3u
 * Cc on g2
-XCD outp outn cap_cmim w=14.1u l=14.1u
-* 0.3 pF across the outputs (0.6 pF a side to the differential loop, none to the common-mode loop): it lowers
-* the differential crossover (transfer 300 to 240 MHz at fast) for 3.7 deg of phase margin without slowing the
-* boosters or adding a node (the 720 um PMOS cascodes gave the margin too, with a slow doublet)
+XCD outp outn cap_cmim w=11.5u l=11.5u
+* 0.2 pF across the outputs (0.4 pF a side to the differential loop, none to the common-mode loop): it lowers
+* the differential crossover for phase margin without slowing the boosters or adding a node; 0.2 pF rather than
+* 0.3 pF for the drawn cell's settling, whose wiring adds to the outputs (the 720 um PMOS cascodes gave the margin
+* too, with a slow doublet)
 .ends ota1_amp
 
 * Switched-capacitor CMFB: Cc (always on) from each output to cmc; Cs a side is charged to vcm - vbp in
