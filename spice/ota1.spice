@@ -15,30 +15,67 @@
 *
 * Budget (slow corner unless said): beta x fu >= 300 MHz in transfer with the pair's own input
 * capacitance (CF1 = 2.4 pF, 0.9 pF of array a side); A0 >= 60 dB; PM >= 65 deg in hold, transfer
-* and reset; input-pair offset sigma ~0.2 mV (Avt 2.2 mV um over 90 um^2), sinks, sources and boosters
-* below it; ~1.76 mA at tt (tail 700 uA, 2 x ~240 uA folded branches, 2 x 160 uA boosters, 10 uA replica).
+* and reset; ~1.82 mA at tt (tail 776 uA, 2 x ~225 uA folded branches, 2 x 210 uA boosters, 10 uA replica).
 * A0 >= 60 dB also at the crossed corners (1.08 V at 85 C the least: 60.1 dB at ss, 61.6 dB at ff, extracted).
-* Met (ota1 bench, schematic): PM 67.2 / 68.3 / 64.3 deg in hold at tt / slow / fast. Not met: beta x fu in
-* transfer is 245 / 255 / 240 MHz (XCD trades it for phase margin; settling at slow 0.021%, the row's 0.05%).
+* Not met: beta x fu in transfer is ~250 MHz (XCD trades it for phase margin).
+*
+* Offset budget, input-referred sigma at tt (the kit's lv MOS mismatch library: Vt 2.2 mV um PMOS and 3.9 mV um
+* NMOS over sqrt(W L); a length error of 2 nm and a width error of 4 nm drawn once an instance, whatever its
+* fingers, so that only units that are their own instances average them). A device's Vt draw reaches the input
+* times its gm over the pair's (the ratio below: d(offset)/d(Vt), from a DC deck of ota1_amp in unity feedback
+* at tt, each device's Vt and L moved in turn); a booster's offset moves its folding node, so it reaches the input
+* through the sink's and the pair's gds. Each row: both sides (sqrt 2 of one device's term).
+*   contributor       a side               Avt/sqrt(WL)  ratio  Vt    L draw  row    | one 300u pair  measured
+*   input pair        6 x 100u/0.3 (30um2)  0.40 a unit   1.00   0.232 0.076   0.246  | 0.438          0.34
+*   folding sinks     390u/1.5             0.161          1.11   0.252 0.086   0.267  | 0.335          0.34
+*   source halves     2 x 48u/0.5          0.449          0.17/0.14 0.138 0.078 0.159 | 0.201          0.18
+*   booster inputs    2 x 12u/0.5          0.898          0.05   0.092 0.057   0.111  | 0.137          0.16
+*   booster mirrors   2 x 32u/1            0.689          0.11   0.149 0.019   0.152  | 0.188          0.20
+*   cascodes, tail, replica, booster tails                 <0.02                0.008  | 0.006
+*   OTA1 (rows in quadrature)                                                   0.439  | 0.632          0.50
+* mV; mobility (0.33 and 0.5 % um) and width terms are under 0.025 mV a device and are in the rows. The second-to-
+* last column is the same arithmetic for the pair as one 300u/0.3u instance a side (the length draw 0.20 mV a
+* device, 0.67% of W/L acting at gm/Id 15.4); the last is the measured split of that circuit before its boosters
+* went to 200 uA (32 mismatch seeds in the same DC deck; docs/design-notes.md, stage-1 offset). The whole OTA1
+* moves 0.438 / 0.451 mV at slow / fast. It reaches the modulator's input times (3Cu + C_r)/3Cu, ~1.3 (C_r: the
+* right plates' stray), per integrator; the s1_offset row holds 2 |offset_i + j offset_q| of every one of 16
+* samples to 3 mV: with ~1.3 and two integrators, ~0.36 mV an OTA1 gives the worst of 16 a 90% chance, ~0.46 mV
+* an even one.
 
 .subckt ota1_amp VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp
 XM0 tail vbp VDD VDD sg13_lv_pmos w=280u l=0.5u ng=140 as=0 ad=0
 * tail 700 uA: 70x the bias diode, same 2 um fingers and 2.5 uA/um; Vsd ~0.25 V at slow
-XM1 f1 inp tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=0 ad=0
-* input pair, 350 uA each: 90 um^2 for offset (0.23 mV sigma), W/L 1000 for weak inversion (gm/Id ~20);
-* n-well tied to the source: no body effect, so the pair fits between vgcm and the tail at 1.08 V
-XM2 f2 inn tail tail sg13_lv_pmos w=300u l=0.3u ng=30 as=0 ad=0
-* the pair's other half, same size
+XM1_1 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+* input pair, 390 uA a side in six units of 100u/0.3u, each its own instance so that each has its own length and
+* width draw (one 300u instance's 2 nm was 0.20 mV a device; six units average it to 0.08 mV): 600 um a side,
+* W/L 2000, puts the pair at gm/Id 19.2 (15.4 at 300 um), so every other device's share falls by its gm ratio,
+* and 180 um^2 take the pair's Vt term from 0.33 to 0.23 mV; 800 um (gm/Id 20.7) left 62.4 deg of hold margin at
+* fast. The drawn units are interdigitated (layout/ota1.tcl). n-well tied to the source: no body effect, so the
+* pair fits between vgcm and the tail at 1.08 V
+XM1_2 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM1_3 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM1_4 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM1_5 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM1_6 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+* the pair's other side, the same six units
+XM2_1 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM2_2 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM2_3 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM2_4 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM2_5 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
+XM2_6 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
 XM3 f1 vbn VSS VSS sg13_lv_nmos w=390u l=1.5u ng=195 as=0 ad=0
 * folding sink 650 uA (350 pair + 300 branch): 65x the bias diode (2 um fingers); L = 1.5 um as the diode
-* (the kit's NMOS gives gm/gds only ~25 here, and no more at L = 3 um), and 585 um^2 keep its offset referred
-* to the input near 0.15 mV, its Vdsat under the 0.2 V Vds
+* (the kit's NMOS gives gm/gds only ~25 here, and no more at L = 3 um), and 585 um^2 keep its Vt term at 0.16 mV,
+* 0.18 mV at the input (gm 1.11 times the pair's), its Vdsat under the 0.2 V Vds; more area at this W/L widens
+* its drain on f1 (two in series cost 9 to 10 deg of margin) or needs a bias diode of its own length
 XM4 f2 vbn VSS VSS sg13_lv_nmos w=390u l=1.5u ng=195 as=0 ad=0
 * the other folding sink, same size
-XM5 outn g1 f1 VSS sg13_lv_nmos w=120u l=0.4u ng=60 as=0 ad=0
-* NMOS cascode ~230 uA, its gate g1 driven by the booster below: L = 0.4 um keeps its Cgs on f1 small (the
-* folding-node pole, ~1.3 GHz); alone its gm ro is ~18, so the sink side limited A0 to 49 dB
-XM6 outp g2 f2 VSS sg13_lv_nmos w=120u l=0.4u ng=60 as=0 ad=0
+XM5 outn g1 f1 VSS sg13_lv_nmos w=120u l=0.3u ng=60 as=0 ad=0
+* NMOS cascode ~225 uA, its gate g1 driven by the booster below: L = 0.3 um keeps its Cgs on f1 small and its gm
+* high (the folding-node pole): it wins back the hold margin that the 600 um pair's drains on f1 and its higher
+* gm take (fast: 61.2 deg at L = 0.4 um, 63.7 at 0.3); alone its gm ro is ~18, so the sink side limited A0 to 49 dB
+XM6 outp g2 f2 VSS sg13_lv_nmos w=120u l=0.3u ng=60 as=0 ad=0
 * the other NMOS cascode, same size, gate g2 from the other booster
 XM7 s1 vbp VDD VDD sg13_lv_pmos w=48u l=0.5u ng=24 as=0 ad=0
 * fixed half of the PMOS source, ~120 uA: 48 um so that the two halves at cmc = vbp give about what the
