@@ -61,3 +61,60 @@ def test_unparsed_number_fails():
     bad = NETLIST.replace("w=2u", "w=2q")
     with pytest.raises(ValueError):
         merge_fingers.merge(bad.splitlines())
+
+
+# a matched device drawn as two units a side: each unit its own instance in the schematic, the same nets
+SCHEMATIC = """\
+* cell, schematic
+.subckt cell VDD VSS a b g
+XU1 a g b VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0
+* unit 1 of 2
+XU2 b g a VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0
+* unit 2 of 2 (drain and source named the other way round: the same pair of nets)
+XL a g b VSS sg13_lv_nmos w=4u l=0.5u ng=1 as=0 ad=0
+XP a b VDD VDD sg13_lv_pmos w=2u l=0.13u ng=1 as=0 ad=0
+.ends
+"""
+
+UNITS = """\
+* cell, extracted by Magic
+.subckt cell VDD VSS a b g
+X0 a g b VSS sg13_lv_nmos ad=0.4p pd=2u as=0.3p ps=2u w=2u l=0.13u pre_layout=0
+X1 b g a VSS sg13_lv_nmos ad=0.4p pd=2u as=0.3p ps=2u w=2u l=0.13u pre_layout=0
+X2 a g b VSS sg13_lv_nmos ad=0.4p pd=2u as=0.3p ps=2u w=2u l=0.13u pre_layout=0
+X3 b g a VSS sg13_lv_nmos ad=0.4p pd=2u as=0.3p ps=2u w=2u l=0.13u pre_layout=0
+X4 a g b VSS sg13_lv_nmos ad=0.76p pd=4.38u as=0.68p ps=4.68u w=4u l=0.5u pre_layout=0
+X5 a b VDD VDD sg13_lv_pmos ad=1p pd=5u as=1p ps=5u w=2u l=0.13u pre_layout=0
+.ends
+"""
+
+
+def test_units_of_the_schematic_stay_apart():
+    out, before, after = merge_fingers.merge(UNITS.splitlines(), SCHEMATIC.splitlines())
+    assert (before, after) == (6, 4)
+    units = [t for t in devices(out) if float(params(t)["l"]) == pytest.approx(0.13e-6) and t[5] == "sg13_lv_nmos"]
+    assert [t[0] for t in units] == ["X0", "X2"]
+    for t in units:
+        p = params(t)
+        assert float(p["w"]) == pytest.approx(4e-6)
+        assert p["ng"] == "2"
+        # each unit's own two fingers: net a has 0.4p from one and 0.3p from the other
+        assert float(p["ad"]) == pytest.approx(0.7e-12)
+        assert float(p["as"]) == pytest.approx(0.7e-12)
+
+
+def test_without_the_schematic_units_join():
+    _, before, after = merge_fingers.merge(UNITS.splitlines())
+    assert (before, after) == (6, 3)
+
+
+def test_units_that_do_not_divide_fail():
+    three = SCHEMATIC.replace("* unit 2 of 2", "XU3 a g b VSS sg13_lv_nmos w=4u l=0.13u ng=2 as=0 ad=0")
+    with pytest.raises(ValueError):
+        merge_fingers.merge(UNITS.splitlines(), three.splitlines())
+
+
+def test_units_of_another_width_fail():
+    wide = SCHEMATIC.replace("XU2 b g a VSS sg13_lv_nmos w=4u", "XU2 b g a VSS sg13_lv_nmos w=6u")
+    with pytest.raises(ValueError):
+        merge_fingers.merge(UNITS.splitlines(), wide.splitlines())
