@@ -74,13 +74,15 @@ layout:
 
 # The netlists that the modulator's benches simulate for the drawn cells: Magic's extraction (through
 # `signoff extract`, which also matches it to the schematic) with each transistor's fingers joined back into
-# one device (tools/merge_fingers.py): the same capacitances, a quarter of the PSP instances. signoff/qmod.toml
+# one device (tools/merge_fingers.py): the same capacitances, a quarter of the PSP instances. The schematic is
+# passed along, so that a device drawn as units (OTA1's input pair) keeps the schematic's units, each its own
+# instance and mismatch draw. signoff/qmod.toml
 # names s1net's as the drawn s1net's `extracted` netlist; OTA1's three joined netlists are made for `signoff sim`
 # runs of the drawn OTA1 and are not named by qmod.toml yet (signoff/pending, layout-ota1); s1net.toml and
 # ota1.toml judge Magic's own netlists.
 OTA1_LEAVES := ota1_amp ota1_cmfb ota1_rst
 extracted: layout
 	signoff extract signoff/s1net.toml s1net
-	$(PYTHON) tools/merge_fingers.py build/extracted/s1net.spice build/layout/s1net_merged.spice
+	$(PYTHON) tools/merge_fingers.py build/extracted/s1net.spice build/layout/s1net_merged.spice --schematic spice/s1net.spice
 	signoff extract signoff/ota1.toml $(OTA1_LEAVES)
-	for c in $(OTA1_LEAVES); do $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/layout/$${c}_merged.spice || exit 1; done
+	for c in $(OTA1_LEAVES); do $(PYTHON) tools/merge_fingers.py build/extracted/$$c.spice build/layout/$${c}_merged.spice --schematic spice/ota1.spice || exit 1; done

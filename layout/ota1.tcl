@@ -18,8 +18,8 @@
 #           to its trunk. Ports are labelled on their trunks.
 #   caps    cap_cmim right of the channel: the top plate by a TopMetal1 tab and TopVia1 onto a Metal5
 #           line, the bottom plate by a Metal5 line, both to their trunks.
-# Matching: pieces in the order A B B A (the source halves A B C D D C B A), the sinks over four rows in
-# a 2-D centroid (rows A B B A, B A A B, A B B A, B A A B). No dummies.
+# Matching: pieces in the order A B B A (the source halves A B C D D C B A; the input pair's twelve units
+# A B B A three times), the sinks over four rows in a 2-D centroid (rows A B B A, B A A B, A B B A, B A A B). No dummies.
 #
 # All sizes are those of spice/ota1.spice: the finger counts and widths are the variables below; a device
 # split into pieces must keep its sum (the sign-off's LVS merges the parallel pieces).
@@ -29,9 +29,10 @@
 # ---------------------------------------------------------------------------------------------
 set W        2.0                 ;# finger width of every device but the pair and the reset switches
 set NF_TAIL  140; set L_TAIL 0.5 ;# XM0 280u/0.5
-set NF_PAIR  30;  set L_PAIR 0.3; set W_PAIR 10.0 ;# XM1 XM2 300u/0.3, two pieces of 15
+set NF_PAIR  60;  set L_PAIR 0.3; set W_PAIR 10.0 ;# XM1_1..6 XM2_1..6: six units of 100u/0.3 a side
+set NU_PAIR  6                   ;# units a side, each its own piece (its own instance in the schematic)
 set NF_SINK  195; set L_SINK 1.5 ;# XM3 XM4 390u/1.5, eight pieces each over four rows
-set NF_CASN  60;  set L_CASN 0.4 ;# XM5 XM6 120u/0.4
+set NF_CASN  60;  set L_CASN 0.3 ;# XM5 XM6 120u/0.3
 set NF_SRC   24;  set L_SRC  0.5 ;# XM7..XM10 48u/0.5
 set NF_CASP  120; set L_CASP 0.4; set W_CASP 4.0 ;# XM11 XM12 480u/0.4 in 4 um fingers
 set NF_RF    2;   set L_RF   0.4 ;# XM13 4u/0.4
@@ -282,13 +283,17 @@ set a [list $h $L_CASN outn g1 f1]; set b [list $h $L_CASN outp g2 f2]
 row $N $W [list $b $a $a $b] VSS 0.9 {f1 outn outp f2}
 # input pair in its own n-well, tied to the tail (3 um from the other wells)
 set ::Y [expr {$::Y + 2.0}]
-set h [expr {$NF_PAIR / 2}]
+set h [expr {$NF_PAIR / $NU_PAIR}]
 # the generator's Metal2 strips cut short (via coverage) where no track lands: the sources' 2 um at the
 # middle under the tail track, the drains' 2 um at the end under their own track (f1 at the bottom, f2 at
 # the top), so that drain and source strips face each other only in Metal1. The f1 and f2 tracks sit
 # 0.6 um from the ends (at 0.28 the Via2 lacked its Metal2 endcap on the cut strip: V2.c1)
+# Each unit is a piece of its own, interdigitated A B B A A B B A A B B A (both sides centred on the row's middle),
+# so that the extraction keeps the units that the schematic has (tools/merge_fingers.py --schematic)
 set a [list $h $L_PAIR f1 inp tail {viasrc 20 viadrn +20}]; set b [list $h $L_PAIR f2 inn tail {viasrc 20 viadrn -20}]
-row $P $W_PAIR [list $a $b $b $a] tail 0.9 {} 0.6
+set pieces {}
+for {set k 0} {$k < $NU_PAIR / 2} {incr k} { lappend pieces $a $b $b $a }
+row $P $W_PAIR $pieces tail 0.9 {} 0.6
 well
 set ::Y [expr {$::Y + 2.4}]
 # booster inputs, A B B A a side
