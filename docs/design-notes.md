@@ -436,7 +436,7 @@ unless a note says otherwise.
 
 ## Stage-1 offset under mismatch (benches/s1_offset.sp, row s1_offset)
 
-- **Over 3 mV in some of the 16 samples (open).** CI on a fresh clone (2026-12-21 08:48; s1net's extraction with
+- **Over 3 mV in some of the 16 samples (met by attempt 3, below).** CI on a fresh clone (2026-12-21 08:48; s1net's extraction with
   its fingers joined, OTA1 from its schematic): worst 5.65 mV (sample 5), four samples over 3 mV, per-integrator
   sigma 0.69 mV (I) and 1.08 mV (Q). The joined netlist has other draws than the per-finger one (the same
   statistics: a device's sigma follows its whole area), so the samples are not those of the previous CI run,
@@ -532,11 +532,63 @@ unless a note says otherwise.
     spice/ota1.spice; settle was not run for it. These are other draws than attempt 1's (each added instance
     moves every later draw), so the gain is not all the sinks'; a sink of more area that keeps the folding
     node's capacitance is what it points to.
-  - No third attempt was run: a 16-sample run took 47 minutes on three cores on this machine.
-  What is left is bounded by the other rows: the remaining terms (the pair's threshold draws, the sinks, the
-  boosters) shrink only with more gate area, on the virtual grounds (the pair's capacitance is part of the
-  feedback factor, and settle at slow, 0.0186% against 0.05%, has about 13% of its time constant to spare) or on
-  the folding nodes (phase margin, as attempt 2 shows).
+  - Attempt 3 (kept; the row met). The budget first, device by device (design review G1; the table in
+    spice/ota1.spice): a scratch DC deck of ota1_amp and its bias cell in unity differential feedback with the
+    CMFB's DC law, tt, each device's Vt moved by 1 mV, its L by 2 nm and its W by 0.1% in turn, each change of the
+    offset times the kit's sigma, the rows added in quadrature. On the circuit with the boosters at 200 uA and one
+    300u/0.3u pair instance a side: 0.632 mV an OTA1 (pair 0.438, of which Vt 0.328 and the length draw 0.288;
+    sinks 0.335; source halves 0.201; booster mirrors 0.188; booster inputs 0.137 mV); 64 mismatch samples of the
+    same deck (`signoff sim` of a scratch configuration under build/) read 0.722 mV sigma. Units alone (ten a side)
+    give 0.569 mV. The larger lever is the pair's width: every other device reaches the input divided by the
+    pair's gm, and at L = 0.3 um the pair's gm/Id goes from 15.4 (300 um) to 17.0 / 19.2 / 20.7 / 21.8 at 400 /
+    600 / 800 / 1000 um: 0.506 / 0.434 / 0.394 / 0.367 mV with units. A longer pair at the same width lowers its gm
+    (300u/0.6u: 0.612 mV). Source halves of four times the area (96u/1u) gave 0.374 mV with 800 um, but at L = 1 um
+    against the bias diode's 0.5 um they split the source current 151 / 70 uA instead of about 128 / 95 uA, which moves
+    cmc and the outputs' common mode: not taken. The sinks are the largest row left (0.27 mV) and need either a
+    wider drain on f1 (attempt 2) or a bias diode of their own length.
+    The cost of the wider pair is the hold margin (ota1 bench, fast, schematic, hold / transfer deg; scratch copies
+    of qmod.toml naming a copy of ota1.spice): booster change alone 64.0 / 67.0 (build/base_ota1_fast); pair
+    400 um 62.8 / 65.2; 500 um 61.9 / 63.9; 600 um 61.2 / 62.8; 800 um 59.9 / 61.2; 1000 um 58.9 / 59.9 (the pair's
+    drains on f1 and its higher gm). Fix: the NMOS cascodes at L = 0.3 um (from 0.4), which raise the folding-node
+    pole: 600 um 63.7 / 65.4, 800 um 62.4 / 63.7 (with 100u/0.25u cascodes 62.75 / 64.1), against the 62 deg that
+    leaves the drawn cell its ~2 deg of wiring. Taken: the pair as six units of 100u/0.3u a side (ng = 10), each its
+    own instance, and the cascodes 120u/0.3u. Budget 0.439 / 0.438 / 0.451 mV an OTA1 at tt / slow / fast; 64
+    samples of the DC deck 0.454 mV sigma (build/scr_mc_final, tt).
+    OTA1 on its schematic, `signoff sim signoff/qmod.toml ota1 --corner C --out build/off3_ota1_C`: pm_deg hold /
+    transfer 66.2 / 67.7 (tt), 66.9 / 69.8 (slow), 63.7 / 65.3 (fast); cmfb_pm_deg 78.8 / 82.4 / 80.9; a0_db 65.5 /
+    64.2 / 66.3 dB; idd 1819 / 1683 / 1861 uA against 1822 / 1688 / 1863 uA with the booster change alone
+    (build/base_ota1_tt, _slow, _fast: pm_deg 66.6 / 67.4 / 64.0, a0_db 64.4 / 63.1 / 65.3). Settle at slow
+    (`signoff sim signoff/qmod.toml settle --corner slow --out build/off3_settle_slow`, schematic OTA1, extracted
+    s1net): error_pct 0.0163% (0.0160% at reltol 3e-4), dac_in_time 3.43 ns; the booster change alone read
+    0.0425% (0.0436%; build/base_settle_slow). Both still move over the last 0.8 ns of the phase (tail_pct 0.093%
+    and 0.085%): the boosters' ring is not over at the end of the phase, so the figure depends on where the ring
+    stands then, and the lower one here is not a margin of this change.
+    s1_offset (`signoff sim signoff/qmod.toml s1_offset --corner tt -j 3 --out build/off3`, OTA1 from its
+    schematic, s1net's joined extraction; 16 samples in 15 minutes): worst 2.31 mV (sample 7: offset_i -0.975,
+    offset_q -0.620 mV), then 2.29 (sample 16), 1.99 (6), 1.82 (1), 1.81 (3); none of 16 over 3 mV; offset_mv 0.06
+    to 2.31 mV; sigma 0.542 / 0.284 mV (I / Q), means -0.11 / -0.22 mV; iq_gain_pct at most 0.138%. The met row
+    stands on these 16 draws: at ~0.44 mV an OTA1 and ~1.3 to the input, a set of 16 stays under 3 mV with a chance
+    of about 0.6 by the budget (Q's 0.28 mV sigma here is below it), so a later change that moves the draws can
+    miss it again; the plan's fallback (OTA1 chopped) is what takes the margin.
+    Whole modulator at fast (design notes above, attempt 1's stop at 168.958 ns): a 20-cycle copy of the mod deck
+    (build/mod300.sp with its fixture, in a scratch copy of qmod.toml naming it without the post) ran to 301.8 ns
+    under KLU with cshunt, with no second solver run (build/off3_mod300_fast: power 6.39 mW, vg_shift 22.3 mV over
+    cycles 4 to 20). The same run with the pair as ten 60u units a side (attempt 1's count on this circuit) also ran
+    to 301.8 ns (build/off3_mod300_u10_fast), so attempt 1's stop does not come back on this circuit in 20 cycles;
+    its cause at s2net's lcm divider was not found, and the 264-cycle run at fast was not made here.
+    Drawn: layout/ota1.tcl draws each unit as a piece of its own, A B B A three times, and tools/merge_fingers.py
+    keeps the schematic's units apart when given the schematic (`make extracted`): 35 devices in the joined
+    ota1_amp, the pair as six 100u units a side. In this branch alone LVS fails on the boosters' lines (XM15, XM20
+    80 um, XCC1, XCC2 16.3 um, XCD 11.5 um in the schematic; the layout's sizes come with the drawn cell's settling
+    work). In a scratch copy with that work's layout lines for them (build/a3proj): `signoff run signoff/ota1.toml`
+    SIGNOFF PASS (DRC, LVS, PEX; ota1_a0 65.58 / 64.41 / 66.42 dB at tt / slow / fast, extracted; lock not
+    applicable in the copy). The ota1 bench on the joined extraction (a copy of qmod.toml naming OTA1's layouts):
+    pm_deg hold / transfer 63.5 / 65.7 (tt), 64.2 / 67.9 (slow), 61.2 / 63.2 (fast), a0_db 65.5 / 64.2 / 66.3 dB
+    (build/a3proj/build/drawn_ota1_tt, _slow, _fast): 2.5 deg under the schematic at fast, 1.2 deg above the
+    locked 60.
+  What is left is bounded by the other rows: the remaining terms (the pair's and the sinks' threshold draws, the
+  boosters) shrink only with more gate area or more pair gm, on the virtual grounds (the pair's capacitance is part
+  of the feedback factor) or on the folding nodes (phase margin, as attempts 2 and 3 show).
 
 ## Layout of the stage-1 network (layout/s1net.tcl, signoff/s1net.toml)
 
