@@ -16,10 +16,12 @@
 * Budget (slow corner unless said): beta x fu >= 300 MHz in transfer with the pair's own input
 * capacitance (CF1 = 2.4 pF, 0.9 pF of array a side); A0 >= 60 dB; PM >= 65 deg in hold, transfer
 * and reset; ~1.82 mA at tt (tail 776 uA, 2 x ~225 uA folded branches, 2 x 210 uA boosters, 10 uA replica).
-* A0 >= 60 dB also at the crossed corners (1.08 V at 85 C the least: 60.1 dB at ss, 61.6 dB at ff, extracted).
-* Met (ota1 bench, schematic; docs/design-notes.md, stage-1 offset, attempt 3): PM in hold 66.2 / 66.9 / 63.7 deg
-* at tt / slow / fast, A0 65.5 / 64.2 / 66.3 dB. Not met: beta x fu in transfer is 258 / 278 / 247 MHz (XCD trades
-* it for phase margin).
+* Measured on the drawn cells (the ota1 bench on the three leaves' joined extractions, bias schematic, `signoff
+* sim signoff/qmod.toml ota1`): PM in hold 63.5 / 64.2 / 61.2 deg at tt / slow / fast (transfer 65.7 / 67.9 /
+* 63.2), A0 65.5 / 64.2 / 66.3 dB; so the 65 deg budget is missed (the sign-off's row is 60 deg), and beta x fu in
+* transfer is 275 / 296 / 262 MHz, under its 300 MHz (XCD trades it for phase margin); settle at slow 0.0495%
+* against the row's 0.05%. A0 holds 60 dB at the crossed corners at the common-mode point (60.1 dB at ss 85 C
+* 1.08 V, the least), not at the measured peak swing at 85 C and 1.08 V (the ota1_swing bench; docs/design-notes.md).
 *
 * Offset budget, input-referred sigma at tt (the kit's lv MOS mismatch library: Vt 2.2 mV um PMOS and 3.9 mV um
 * NMOS over sqrt(W L); a length error of 2 nm and a width error of 4 nm drawn once an instance, whatever its
@@ -46,13 +48,15 @@
 
 .subckt ota1_amp VDD VSS inp inn outp outn cmc vbn vbp vbcn vbcp
 XM0 tail vbp VDD VDD sg13_lv_pmos w=280u l=0.5u ng=140 as=0 ad=0
-* tail 700 uA: 70x the bias diode, same 2 um fingers and 2.5 uA/um; Vsd ~0.25 V at slow
+* tail: 70x the bias diode, same 2 um fingers and 2.5 uA/um, 700 uA by the ratio (776 uA at tt in a DC deck of
+* ota1_amp: its Vsd is above the diode's); Vsd ~0.25 V at slow. 840 uA (336 um, tried with a 480 um pair) left the
+* sinks too little for the folding branches: the CMFB lost its loop (settle 2.26% at slow, drawn cells)
 XM1_1 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
 * input pair, 390 uA a side in six units of 100u/0.3u, each its own instance so that each has its own length and
 * width draw (one 300u instance's 2 nm was 0.20 mV a device; six units average it to 0.08 mV): 600 um a side,
 * W/L 2000, puts the pair at gm/Id 19.2 (15.4 at 300 um), so every other device's share falls by its gm ratio,
 * and 180 um^2 take the pair's Vt term from 0.33 to 0.23 mV; 800 um (gm/Id 20.7) left 62.4 deg of hold margin at
-* fast. The drawn units are interdigitated (layout/ota1.tcl). n-well tied to the source: no body effect, so the
+* fast, 480 um (six 80u units) settled faster (0.0376% at slow) but read 4.04 mV in the s1_offset row's worst sample. The drawn units are interdigitated (layout/ota1.tcl). n-well tied to the source: no body effect, so the
 * pair fits between vgcm and the tail at 1.08 V
 XM1_2 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
 XM1_3 f1 inp tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
@@ -67,7 +71,8 @@ XM2_4 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
 XM2_5 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
 XM2_6 f2 inn tail tail sg13_lv_pmos w=100u l=0.3u ng=10 as=0 ad=0
 XM3 f1 vbn VSS VSS sg13_lv_nmos w=390u l=1.5u ng=195 as=0 ad=0
-* folding sink 650 uA (350 pair + 300 branch): 65x the bias diode (2 um fingers); L = 1.5 um as the diode
+* folding sink: 65x the bias diode (2 um fingers), 650 uA by the ratio (612 uA at tt in the DC deck: 388 of the
+* pair and ~225 of the folded branch); L = 1.5 um as the diode
 * (the kit's NMOS gives gm/gds only ~25 here, and no more at L = 3 um), and 585 um^2 keep its Vt term at 0.16 mV,
 * 0.18 mV at the input (gm 1.11 times the pair's), its Vdsat under the 0.2 V Vds; more area at this W/L widens
 * its drain on f1 (two in series cost 9 to 10 deg of margin) or needs a bias diode of its own length

@@ -630,14 +630,26 @@ unless a note says otherwise.
     its cause at s2net's lcm divider was not found, and the 264-cycle run at fast was not made here.
     Drawn: layout/ota1.tcl draws each unit as a piece of its own, A B B A three times, and tools/merge_fingers.py
     keeps the schematic's units apart when given the schematic (`make extracted`): 35 devices in the joined
-    ota1_amp, the pair as six 100u units a side. In this branch alone LVS fails on the boosters' lines (XM15, XM20
-    80 um, XCC1, XCC2 16.3 um, XCD 11.5 um in the schematic; the layout's sizes come with the drawn cell's settling
-    work). In a scratch copy with that work's layout lines for them (build/a3proj): `signoff run signoff/ota1.toml`
-    SIGNOFF PASS (DRC, LVS, PEX; ota1_a0 65.58 / 64.41 / 66.42 dB at tt / slow / fast, extracted; lock not
-    applicable in the copy). The ota1 bench on the joined extraction (a copy of qmod.toml naming OTA1's layouts):
-    pm_deg hold / transfer 63.5 / 65.7 (tt), 64.2 / 67.9 (slow), 61.2 / 63.2 (fast), a0_db 65.5 / 64.2 / 66.3 dB
-    (build/a3proj/build/drawn_ota1_tt, _slow, _fast): 2.5 deg under the schematic at fast, 1.2 deg above the
-    locked 60.
+    ota1_amp, the pair as six 100u units a side. With the drawn cell's booster and capacitor sizes (the layout
+    notes, attempt 2 of the drawn cell's settling): `signoff run signoff/ota1.toml` SIGNOFF PASS (DRC 0, LVS match,
+    PEX, ota1_a0 on Magic's extraction), and the modulator's benches on the three leaves' joined extractions
+    (`signoff sim signoff/qmod.toml BENCH --corner C --out build/m3_*`, bias schematic): ota1 pm_deg hold /
+    transfer 63.5 / 65.7 (tt), 64.2 / 67.9 (slow), 61.2 / 63.2 (fast), a0_db 65.5 / 64.2 / 66.3 dB, idd 1821 /
+    1682 / 1861 uA; settle at slow 0.0495% (0.0521% at reltol 3e-4; step 298.7 mV, kick 28.7%, slew 233 mV/ns,
+    tail 0.039%), dac_in_time 3.43 ns; s1_offset (16 samples at tt, build/m3_off, 14 minutes on three cores) worst
+    2.59 mV (sample 5), 16 values from 0.31 to 2.59 mV, none over 3 mV; s1_iq_gain at most 0.135%. The row is met
+    on the drawn cells, and settle is met with 1% of the limit to spare (next entry).
+  - **Settle on the drawn cell with the 600 um pair: 0.0495% at slow, met with almost nothing to spare.** The
+    step-dependent part d at slow (a copy of the settle run writing d, plain ngspice, reltol 1e-4): 2.2 ns after P2
+    rises d is still 52% short of the step (the kick, then the slew at 233 mV/ns), it overshoots by 4.9% at 4.0 ns,
+    swings to -0.085% at 6.4 ns and is at -0.050% at the end of the phase (7.0 ns), then decays with about 0.5 ns
+    (-0.006% at 8.2 ns). The loss is the time the slew takes, not a slow tail. Trials, each a scratch copy of the
+    project with the drawn cell rebuilt from its edited script and schematic (`make layout extracted`, LVS match),
+    settle at slow / ota1 hold margin at fast: booster tails 96 um (240 uA) 0.0472% / not run; 120 um (300 uA)
+    0.0393% / 59.9 deg (missed); Cc 0.5 pF 0.0481% / not run; the pair as six 80u units (480 um) 0.0376% / 62.1
+    deg, but s1_offset's worst sample read 4.04 mV (sample 12, one of 16 over); the 480 um pair with a 336 um tail
+    (840 uA) lost the common-mode loop (settle 2.26%: the sinks left the folding branches too little). None gives
+    both rows margin, so the 600 um pair stands. The ff crossed corners miss far more (Crossed corners, below).
   What is left is bounded by the other rows: the remaining terms (the pair's and the sinks' threshold draws, the
   boosters) shrink only with more gate area or more pair gm, on the virtual grounds (the pair's capacitance is part
   of the feedback factor) or on the folding nodes (phase margin, as attempts 2 and 3 show).
