@@ -15,9 +15,10 @@
 * VGS = VDD), a series time constant of R_sq C L^2 / 12. At L = 10 um (the first drawing) that is 0.21 to
 * 0.38 ns (the slowest mode 0.26 to 0.46 ns), longer than the clock drivers' 100 ps edges, which the cap is
 * there for; the kit's PSP has no non-quasi-static effect, so a simulation credits all of it anyway. At
-* L = 1 um it is 2 to 4 ps, and the model's full credit is right. (A 127 x 127 um cmim on VDD,
-* the first cut, stalled the whole-modulator transient at slow with 'timestep too small' on vdd: its
-* 55 mohm series resistance against 26 pF is a 1.4 ps pole on the busiest node; docs/design-notes.md.)
+* L = 3 um it is 19 to 34 ps, well inside the edges. L = 1 um (2 to 4 ps; the figures above are of that gate)
+* stopped the whole-modulator run at slow at its first comparator decision, 3.77 ns in, with 'timestep too
+* small' on vdd under both solvers, as the first cut's MIM did (a 127 x 127 um cmim on VDD: its 55 mohm
+* series resistance against 26 pF is a 1.4 ps pole on the busiest node); docs/design-notes.md.
 * Device count: 1 MOS, 5 cap_cmim.
 
 .subckt decap VDD VSS VREFP VREFN VCM vgcm vgb
@@ -26,5 +27,5 @@ XCRN VREFN VSS cap_cmim w=90u l=90u     ; as XCRP
 XCCM VCM VSS cap_cmim w=90u l=90u       ; 12.2 pF: the CMFB capacitors' kicks
 XCGC vgcm VSS cap_cmim w=90u l=90u      ; 12.2 pF: array A's right plates and the resets draw from it
 XCGB vgb VSS cap_cmim w=90u l=90u       ; 12.2 pF: array B's right plates draw 3 x 0.3 pF x ~0.2 V a cycle
-XMDD VSS VDD VSS VSS sg13_lv_nmos w=1600u l=1u ng=160 as=0 ad=0 ; 1600 um^2, 19.5 pF at ss; L = 1 um: channel RC 2 to 4 ps against 100 ps edges (10 um: 0.2 to 0.4 ns); 10 um fingers
+XMDD VSS VDD VSS VSS sg13_lv_nmos w=534u l=3u ng=54 as=0 ad=0 ; 1602 um^2, ~19.5 pF at ss; L = 3 um: channel RC 19 to 34 ps against 100 ps edges (10 um: 0.2 to 0.4 ns; 1 um stopped the slow run); ~9.9 um fingers
 .ends decap

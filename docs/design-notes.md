@@ -485,6 +485,14 @@ unless a note says otherwise.
   w1 peaks 0.301 / 0.320 V both, 8.8 / 9.4 minutes; at slow (the old cell through a scratch copy of qmod.toml,
   build/decap_before_slow and build/decap_after_slow): the same codes, sign_db 44.448 dB, vg_shift 0.435 / 0.434
   mV: a model without the channel's delay cannot show the change, which is for the drawn cell.
+  Then the 1 um gate stopped the whole-modulator run at slow: in a CI run on a fresh clone of 91b3ac7 (OTA1 drawn)
+  the mod deck at slow stopped at 3.767 ns, at its first comparator decision, with 'timestep too small' on vdd
+  under KLU and again under the sparse solver (no figures). Copies of that run's deck (plain ngspice, the full
+  record's tran line stopped at 6 ns): as it was, the same stop at 3.767 ns; the decap's gate at L = 10 um, at
+  L = 3 um (534u, 54 fingers), or cshunt 0.1 fF instead of 0.01 fF: each through 6 ns. Earlier the 3.83 ns stop of
+  the KLU run also passed with XMDD made an ideal capacitor (the whole modulator's section): the gate's own fast
+  channel pole on vdd is what the step control trips on, as the first cut's MIM (a 1.4 ps pole) did. Fix: L = 3 um
+  (19 to 34 ps, still well inside the 100 ps edges), the same area.
 
 ## Stage-1 offset under mismatch (benches/s1_offset.sp, row s1_offset)
 
@@ -858,6 +866,23 @@ extracted, the rest schematic). What failed (figures from that run):
   0.0831% at ff 85 C 1.08 V wcs, 0.0425% at ss 85 C 1.08 V, 0.207% at ff -40 C 1.32 V against 0.05%: the two ff
   crossings miss, the ss ones are met (ss -40 C bcs read 0.052% on OTA1's schematic). ota1 at the same four:
   pm 62.25 to 66.88 deg, a0 60.04 to 67.86 dB, met. Cause and next: the layout notes.
+  That was before the stage-1 offset's attempt 3 (the 600 um pair in units, cascodes at 0.3 um).
+- **The whole set on this circuit (open: two rows at two crossings each).** `make crossed` (docs/crossed-corners.md,
+  2026-12-22 on 95156fb, 10.7 minutes on eight cores; s1net and OTA1 from their joined extractions, the rest from
+  their schematics). settle 0.0353% at ss -40 C 1.08 V bcs, 0.0117% at ff 85 C 1.08 V wcs, 0.0629% at ss 85 C
+  1.08 V and 0.154% at ff -40 C 1.32 V (tail_pct 0.207 / 0.044 / 0.066 / 0.135%, kick 27 to 43%, slew 247 to
+  299 mV/ns): two misses; against attempt 2's run (ff 85 C missed and ss 85 C met there, the other way round here) they show that
+  the figure is where the ring stands at the end of the phase, not a margin. A copy of the settle run at ff -40 C
+  1.32 V on the circuit before attempt 3 showed the cause (layout notes): in the slew one side of the pair carries
+  the whole tail against its smaller sink, that side's cascode cuts off and its booster drives the gate to the
+  rail, and the recovery rings. ota1_a0_peak (new: the least gain over +-0.38 V of output) 63.0 / 50.7 / 54.8 /
+  67.6 dB at the same four, against 60: at 85 C and 1.08 V the cascodes of the side the output swings to leave
+  saturation (OTA notes). Met at all four: ota1 pm 61.5 to 66.6 deg, cmfb pm 80.9 deg or more, a0 60.9 to 69.2 dB at
+  the common-mode point; ota2 pm 65.8 deg or more, a0 51.2 to 56.6 dB; comp_decision 0.80 ns at most; switch_pole
+  0.172 ns at most; boot_stress 1.573 V at most; dac_in_time 3.45 ns or more; the 64-cycle run's tone 37.3 dB or
+  more over its mirror; vg_cm 15.3 mV at most. The comp and switch benches' operating points there are the
+  simulator's transient fallback (design review G5, with the model's work). Not mended here; listed
+  (signoff/pending, crossed-corners).
 
 ## Sequencer (qseq)
 

@@ -41,3 +41,27 @@ Then the plan's second review (design review F9, F10) and the corners' closure. 
 |---|---|---|---|---|
 | F9 | An OTA1 offset bench added to the clocked stage-1 offset would count OTA1's offset twice. | benches/s1_offset.sp clocks s1net (extracted) with both OTA1s through the four LO states at zero input and prints the whole unchopped offset of each integrator referred to the input; no OTA1 offset bench exists, and the model is to take this figure alone. | `s1_offset` bench, 16 mismatch samples at tt (CI). | open: worst of 16 samples 4.99 mV against 3 mV (CI on a fresh clone of 64fe29e, 2026-12-21 20:53, as on b30e139; s1_offset, signoff/pending); two of three attempts recorded (3.76 mV with the pair in units, 2.79 mV with stacked sinks that lost OTA1's phase margin), neither kept |
 | F10 | Drawing OTA1 while its gain was still moving, and ota1's reset devices at its own level, would leave the modulator's OTA1 on the schematic. | OTA1's gain was fixed first (boosted cascodes, 62 dB); the reset devices are leaf cells (ota1_rst, ota2_rst) and ota1/ota2 are levels of leaves that the decks include; the sign-off lists the leaves. s1net is drawn (layout/s1net.tcl) and every bench simulates its extraction. | LVS of s1net (signoff/s1net.toml, CI); the settle and mod runs name the extracted s1net (CI). | partly: s1net drawn and simulated from its extraction in every bench; OTA1 redrawn for its present sizes and signed off alone (signoff/ota1.toml), and with its drawn cells ota1_pm is met (62.5 deg at fast) but the stage-1 step settles to 0.0768% at slow against 0.05% (a trial with booster Cc 0.4 pF and 0.2 pF across the outputs: 0.0372% at slow, 0.143% / 0.114% at ff / ss 85 C 1.08 V; not kept), so the modulator's benches keep OTA1's schematic (signoff/pending, layout-ota1) |
+
+Then the review of the drawn core and the corners' closure (design review G1 to G12, H1 to H5). G1 to G4 are the
+open rows of the corners and the drawn core; G5 to G8, G11, G12 and H1 to H5 go with the real-number model and the
+sequencer's bench (not built); G9 and G10 follow once the specification stands. Each finding with what answers it:
+
+| # | Finding | How the design answers it | Test or run | Status |
+|---|---|---|---|---|
+| G1 | OTA1's offset budget used the wrong coefficients; the pair's length draw (2 nm once an instance) was its largest term. | The budget rewritten contributor by contributor with the kit's coefficients (the table in spice/ota1.spice); the input pair as six 100u/0.3u units a side, each its own instance (the length draw averages over them), 600 um a side for gm/Id 19 (every other device's share falls by its gm ratio), the NMOS cascodes at 0.3 um to win back the hold margin; tools/merge_fingers.py keeps the drawn units as the schematic's instances. | `s1_offset` row, 16 samples at tt, OTA1 and s1net extracted (CI). | met: CI_S1OFF |
+| G2 | The drawn OTA1 settled to 0.0757% at slow against 0.05%: a kick, a long slew and a ringing tail. | Booster tails 200 uA, booster Cc 0.4 pF and 0.2 pF across the outputs, drawn (the drawn cell's attempt 2); the settle bench prints the kick and the slew beside the error. | `settle` at slow on the drawn OTA1 (CI); `make crossed`. | partly: CI_SETTLE; at the crossed corners (`make crossed`, docs/crossed-corners.md) 0.0629% at ss 85 C 1.08 V and 0.154% at ff -40 C 1.32 V against 0.05% (listed: signoff/pending, crossed-corners) |
+| G3 | OTA1's gain was measured only at the common-mode point, while the integrators swing to 0.35 to 0.38 V. | benches/ota1_swing.sp: a DC sweep of the differential output to +-0.45 V with the CMFB held, each point's incremental gain printed; the project row `ota1_a0_peak`, the least gain over +-0.38 V, >= 60 dB. The stage-1 scaling is not lowered. | `ota1_a0_peak` at tt, slow, fast (CI) and at the crossed corners. | partly: CI_PEAK; at the crossed corners 50.7 dB at ff 85 C 1.08 V wcs and 54.8 dB at ss 85 C 1.08 V (listed: signoff/pending, crossed-corners) |
+| G4 | The settle row said "extracted core" but ran OTA1's schematic. | qmod.toml and sweeps/crossed.toml give OTA1's three leaves their layout and joined extractions; the planted fault ota1_cascode_length is the same slip in the schematic and the layout script, with the layout and extraction rebuilt. | Every bench of qmod.toml on the drawn OTA1 (CI); the fault check. | met: CI_G4 |
+| G5 | Operating points of the comp, comp_offset and switch benches fall back to a transient one at slow. | Not yet: start in phase 1 with every switched node on a DC path. | Those benches' logs. | open (with the model's work); `make crossed` shows the same notes on comp and switch |
+| G6 | `dac_in_time` taken at 300 mV of overdrive. | Not yet: near-threshold inputs. | `dac_in_time`. | open (with the model's work) |
+| G7 | The settle step starts from zero output, not from the swing's extreme. | Not yet: warm-up cycles and a step from minus to plus the peak. | `settle`. | open (with the model's work) |
+| G8 | The whole-modulator decks' solver retry can never give a figure. | Not yet: one solver a deck. | mod, mod_short decks. | open (with the model's work) |
+| G9 | Array B's common-mode cancellation follows vgcm, not vref. | Not yet. | `vg_cm` at every corner and crossing. | later (vg_cm met: CI at tt, slow, fast; 15.3 mV at most at the crossings) |
+| G10 | The specification names StrongARM comparators. | Not yet: one recorded NMOS-input StrongARM attempt. | comp rows; the datasheet. | later |
+| G11 | qseq's thermometer decode disagrees with the DAC's level on bubble codes. | Not yet. | `seq_bench` (not built). | open (with the sequencer's bench) |
+| G12 | `make demo` stops with Error 1 before its picture. | Not yet. | `make demo` on a fresh clone. | open (with the model's work) |
+| H1 | CI time with 54 model runs. | The model's runs lean (not built). | CI's time on eight and two cores. | open (the model is not built); CI_TIME |
+| H2 | One sample is one die only within one deck; the I/Q gain counted twice. | The model's parameter map (not built). | The model's test. | open |
+| H3 | The sequencer's bench sees only legal thermometer words. | A directed stimulus (not built). | `seq_bench`. | open |
+| H4 | A block measurement failing at an unrun corner would void the mod run. | Not built. | The model bench at three corners. | open |
+| H5 | The review's circuit and layout changes move the model's netlists. | G1 to G4 taken first (this table); the model's issue takes G5 to G8 and G11. | This table's status of each. | G1 to G4 answered as above |
