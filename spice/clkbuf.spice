@@ -12,7 +12,7 @@
 * Budget (slow, 1.08 V, -40 C): 10-90% edges <= 100 ps into the loads of the floor plan:
 * ph1/ph1b and ph1d/ph1db 0.3 pF each, ph2/ph2b 0.2 pF (0.15 pF plus the comparators' tap-switch
 * clocks), ph2d/ph2db, pl/plb and rst/rstb 0.1 pF. 60 devices.
-* Ports pl plb of the brief are named phl phlb (see below).
+* Ports pl plb of the plan are named phl phlb (see below).
 
 * inverter: the one gate of this cell; fingers of at most 10 um (a single wide PMOS finger loses
 * most of its drive in the kit's model: 50 um in one finger gave 1.7 mA against 6.2 mA in five)

@@ -7,13 +7,12 @@ cycle over a complex band of -500 to +500 kHz. 1.2 V (1.08 to 1.32 V), -40 to 85
 cap_cmim and rppd.
 
 Every analog block is on transistors and the sequencer is the kit's standard cells. The stage-1 network (s1net,
-the core) is drawn in Magic from the kit's device generators (docs/s1net_layout.png), DRC-clean and LVS-matched, and
-every bench simulates its capacitance-only extraction (with each transistor's fingers joined back into one device).
-OTA1 is drawn too (docs/ota1_layout.png) and signed off on its own (DRC, LVS, DC gain on its extraction), but the
-modulator's benches still simulate OTA1's schematic: with its drawn cells the stage-1 step settles to 0.077% at
-slow against 0.05% (a trial with more booster compensation met it at slow and lost it at the hot crossed corners).
-The stage-1 offset over mismatch misses its row, and the model is not built (signoff/pending lists every open
-item).
+the core) and the first-stage amplifier (OTA1) are drawn in Magic from the kit's device generators
+(docs/s1net_layout.png, docs/ota1_layout.png), DRC-clean and LVS-matched, and every bench simulates their
+capacitance-only extractions (each transistor's fingers joined back into one device; OTA1's input-pair units kept as
+the schematic's instances). Every row on transistors is met at the three locked corners; at the crossed corners
+OTA1's settling and its gain at the peak swing miss at two crossings each, and the model and the sequencer's bench
+and flow are not built (signoff/pending lists every open item).
 
 ## Block diagram
 
@@ -41,25 +40,27 @@ item).
 
 ## Results
 
-Figures of CI's run on a fresh clone (.ci/run on this machine's eight cores, started 2026-12-21 20:53 on commit
-64fe29e, 66 minutes in all, rc 0: ota1.toml and s1net.toml SIGNOFF PASS, qmod.toml SIGNOFF OPEN with only the rows
-of signoff/pending failing; the benches' logs; the whole-modulator sign_db from each run's post command). The
-commits after it change documents only. "ext" marks a figure simulated with the extracted s1net (capacitance-only
-extraction of the drawn layout, fingers joined) and the other blocks from their schematics (transistors); "sch" a
-figure with no s1net in its bench; "layout" a drawn cell's own extraction. The model is not built. Pending rows
-are on signoff/pending with their reasons.
+Figures of CI's run on a fresh clone (.ci/run with an empty HOME, alone on this machine's eight cores, started
+2026-12-22 05:00 on commit adcbbc6, 30 minutes in all, rc 0: ota1.toml and s1net.toml SIGNOFF PASS, qmod.toml
+SIGNOFF OPEN with only the rows of signoff/pending failing, its planted fault caught; the benches' logs; the
+whole-modulator sign_db from each run's post command). The commits after it change documents, a comment and
+signoff/pending's texts only. "ext" marks a figure simulated with the drawn s1net and OTA1 from their capacitance-only extractions
+(fingers joined) and the other blocks from their schematics (transistors); "sch" a figure whose bench holds neither;
+"layout" a drawn cell's own extraction (Magic's, every finger a device). The model is not built. Pending rows are
+on signoff/pending with their reasons.
 
 | Row | Bench | Limit | tt | slow | fast | Netlist | Status |
 |---|---|---|---|---|---|---|---|
-| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | 78.3 | 72.7 | 78.6 | ext | met |
-| power: whole-modulator power at tt (mW) | mod | <= 10 | 5.14 | 4.23 | 6.07 | ext | met |
-| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | 10.3 | 0.71 | 18.3 | ext | met |
-| settle: stage-1 step error at the end of phase 2 (%) | settle | <= 0.05 | - | 0.0192 | - | ext | met (0.0768% with OTA1's drawn cells: pending, layout-ota1) |
+| function_tt, function: sign_db of the tone fit, 256 cycles (dB) | mod | >= 30 | 69.7 | 72.5 | 76.9 | ext | met |
+| power: whole-modulator power at tt (mW) | mod | <= 10 | 5.33 | 4.36 | 6.32 | ext | met |
+| vg_cm: virtual grounds' common mode against vgcm, worst integrator (mV) | mod | <= 25 | 10.1 | 1.11 | 18.2 | ext | met |
+| settle: stage-1 step error at the end of phase 2 (%) | settle | <= 0.05 | - | 0.0495 | - | ext | met, with 1% of the limit to spare (0.0521% at reltol 3e-4; kick 28.7%, slew 233 mV/ns) |
 | dac_in_time: phase 1 left when the DAC code reaches the drivers (ns) | settle | >= 0 | - | 3.43 | - | ext | met |
-| ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 67.2 | 68.3 | 64.3 | sch | met (65.2 / 66.4 / 62.5 with the drawn cells, `signoff sim`) |
-| ota1_cmfb_pm (deg) | ota1 | >= 60 | 83.8 | 87.9 | 86.2 | sch | met |
-| ota1_a0: OTA1 DC gain (dB) | ota1 | >= 60 | 64.5 | 63.1 | 65.5 | sch | met |
-| ota1_a0 on the drawn OTA1 (dB) | a0 (ota1.toml) | >= 60 | 64.7 | 63.3 | 65.6 | layout | met |
+| ota1_pm: OTA1 differential phase margin, worst switch state (deg) | ota1 | >= 60 | 63.5 | 64.2 | 61.2 | ext | met |
+| ota1_cmfb_pm (deg) | ota1 | >= 60 | 79.8 | 84.2 | 82.4 | ext | met |
+| ota1_a0: OTA1 DC gain (dB) | ota1 | >= 60 | 65.5 | 64.2 | 66.3 | ext | met |
+| ota1_a0_peak: OTA1's least gain over +-0.38 V of differential output (dB) | ota1_swing | >= 60 | 62.7 | 62.0 | 63.2 | ext | met |
+| ota1_a0 on the drawn OTA1 (dB) | a0 (ota1.toml) | >= 60 | 65.6 | 64.4 | 66.4 | layout | met |
 | ota2_pm (deg) | ota2 | >= 60 | 67.2 | 68.3 | 65.9 | sch | met |
 | ota2_cmfb_pm (deg) | ota2 | >= 60 | 82.2 | 81.4 | 83.4 | sch | met |
 | ota2_a0: OTA2 DC gain (dB) | ota2 | >= 50 | 54.0 | 54.2 | 54.2 | sch | met |
@@ -68,28 +69,32 @@ are on signoff/pending with their reasons.
 | comp_offset_worst: largest comparator offset in any sample (mV) | comp_offset | <= 30 | - | 16.0 | - | sch | met |
 | switch_pole: reference-plus-steering switch pole (ns) | switch | <= 0.2 | 0.087 | 0.172 | 0.061 | ext | met |
 | boot_stress: largest voltage across a bootstrap or IF-switch device's terminals (V) | switch | <= 1.65 | 1.48 | 1.34 | 1.55 | ext | met (row at fast) |
-| s1_offset: stage-1 unchopped offset, input-referred, worst of 16 mismatch samples (mV) | s1_offset | <= 3 | 4.99 | - | - | ext | pending (four samples over 3 mV) |
-| s1_iq_gain: stage-1 I/Q gain mismatch, worst of 16 samples (%) | s1_offset | <= 1 | 0.122 | - | - | ext | met |
+| s1_offset: stage-1 unchopped offset, input-referred, worst of 16 mismatch samples (mV) | s1_offset | <= 3 | 2.59 | - | - | ext | met |
+| s1_iq_gain: stage-1 I/Q gain mismatch, worst of 16 samples (%) | s1_offset | <= 1 | 0.135 | - | - | ext | met |
 | track_tau: IF tracking time constant of array A (ns) | track (s1net.toml) | <= 0.9 | 0.698 | 0.883 | 0.616 | layout | met |
 | s1net drc, lvs: zero DRC errors, LVS match (netgen) | s1net.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, track_tau, the layout fault caught); 59,243 um^2 |
-| ota1 drc, lvs (ota1_amp, ota1_cmfb, ota1_rst) | ota1.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, ota1_a0); 23,344 + 1,528 + 306 um^2 |
+| ota1 drc, lvs (ota1_amp, ota1_cmfb, ota1_rst) | ota1.toml | - | - | - | - | layout | met: SIGNOFF PASS (DRC 0, LVS match, pex, ota1_a0); 23,452 + 1,528 + 306 um^2 |
 | sndr, irr, offset, agree, seq_bench, seq_reset, seq_route, seq_slack | model, seq, flow | locked | - | - | - | - | pending: not built |
 
-At the crossed corners (`make crossed` on 5aa2ddb, this circuit with OTA1's input pair in units, not run whole)
-settle misses at three of four (0.052 to 0.129%; signoff/pending, crossed-corners).The comparator offsets are signed figures whose sigma the rows judge (-vth / 0 / +vth).
-s1_offset's 16 samples: per-integrator sigma 0.67 mV (I) and 1.07 mV (Q), means -0.29 / -0.27 mV; the plan budgets
-0.35 mV a side; the split of single samples puts it in OTA1's amplifier, not s1net (docs/design-notes.md). OTA1
-draws 1.75 mA at tt, OTA2 0.29 mA. The drawn OTA1 is not in the modulator's benches yet: with its extracted cells
-(`signoff sim` runs) ota1_pm reads 65.2 / 66.4 / 62.5 deg at tt / slow / fast, but settle 0.0768% at slow
-(signoff/pending, layout-ota1). The planted faults: ota1_cascode_length (a dropped decimal point in OTA1's cascode
-length) caught by ota1_pm in CI's faults check of qmod.toml; s1net_steering_swap (two steering wires of array A
-exchanged in layout/s1net.tcl, the GDS rebuilt from the patched script) caught by s1net's LVS. Crossed corners
-(outside CI, `make crossed`): docs/crossed-corners.md holds the last whole run, on the circuit before this commit's
-OTA and stage-2 changes; the misses it found were mended and checked bench by bench (design notes; signoff/pending,
-crossed-corners).
+The comparator offsets are signed figures whose sigma the rows judge (-vth / 0 / +vth). s1_offset's 16 samples:
+per-integrator sigma 0.44 mV (I) and 0.48 mV (Q), means -0.06 / -0.21 mV; the worst sample is 2.59 mV, the next
+2.15 mV. OTA1's input pair is six 100u/0.3u units a side, each its own instance and mismatch draw (the kit draws a
+device's length error once an instance); the budget table in spice/ota1.spice puts OTA1 at 0.44 mV sigma, so a set
+of 16 samples stays under 3 mV with a chance of about 0.6: the row is met on these 16 draws, not by a wide margin,
+and chopping OTA1 (the plan's fallback) is what would give one (docs/design-notes.md, stage-1 offset). OTA1 draws
+1.82 mA at tt, OTA2 0.29 mA. The planted faults: ota1_cascode_length (the NMOS cascodes' length typed 3 for 0.3 in
+the schematic and the layout script alike, the drawn cell rebuilt and extracted) caught by ota1_pm (21.6 to 28.6 deg
+at the three corners) in CI's faults check of qmod.toml; s1net_steering_swap (two steering wires of array A
+exchanged in layout/s1net.tcl, the GDS rebuilt from the patched script) caught by s1net's LVS.
 
-The output spectrum at tt (the codes of an earlier CI run's mod bench at tt, on the first circuit; docs/spectrum_tt.png,
-drawn by `tools/spectrum.py plot` from them):
+**Crossed corners** (outside CI, `make crossed`, 10.7 minutes on eight cores; docs/crossed-corners.md, the run on
+95156fb, this circuit but the supply decap's gate then 1 um long, not rerun since): settle 0.0629% at ss 85 C 1.08 V
+and 0.154% at ff -40 C 1.32 V against 0.05% (the slewing side's cascode cuts off and its booster rails), and
+ota1_a0_peak 50.7 dB at ff 85 C 1.08 V wcs and 54.8 dB at ss 85 C 1.08 V against 60 (both cascodes leave saturation
+at the swing's peak); every other row met there. These four are listed (signoff/pending, crossed-corners).
+
+The output spectrum at tt (the codes of the CI run above, mod bench at tt; docs/spectrum_tt.png, drawn by
+`tools/spectrum.py plot` from them):
 
 ![output spectrum at tt](docs/spectrum_tt.png)
 
@@ -98,17 +103,18 @@ common centroid inside a ring of dummy units, the switches in rows beside their 
 
 ![s1net layout](docs/s1net_layout.png)
 
-OTA1's amplifier as drawn (layout/ota1.tcl; about 237 x 98 um; rows of 2 um fingers (the PMOS cascodes' 4 um), the input pair, booster pairs
-and mirrors interdigitated A B B A, the source halves A B C D D C B A, the sinks in a two-dimensional centroid over
-four rows, a Metal4 trunk channel on the right):
+OTA1's amplifier as drawn (layout/ota1.tcl; 239 x 98 um; rows of 2 um fingers (the PMOS cascodes' 4 um, the input
+pair's 10 um), the input pair as six units a side interdigitated A B B A three times, the booster pairs and mirrors
+A B B A, the source halves A B C D D C B A, the sinks in a two-dimensional centroid over four rows, a Metal4 trunk
+channel on the right):
 
 ![OTA1 layout](docs/ota1_layout.png)
 
 **Simulation time of the whole-modulator run** (8 + 256 cycles, one thread, gear with KLU and 0.01 fF from every
-node, s1net's extraction with each transistor's fingers joined): 58 to 62 minutes a corner in the CI run above
-(about 269,000 Newton iterations), against the plan's 40 minutes a corner (signoff/pending, mod-run-time). On a
-machine of two cores CI would need two such runs in a row and would pass its 120 minutes (docs/design-notes.md,
-"The whole modulator").
+node, s1net's and OTA1's extractions with each transistor's fingers joined): 28.0 / 26.3 / 28.2 minutes at tt / slow
+/ fast in the CI run above, alone on the machine, within the plan's 40 minutes a corner. Busy machines doubled it
+before (58 to 62 minutes a corner in CI on a fresh clone of 64fe29e, beside other runs). CI on two cores was not
+timed on this circuit (docs/design-notes.md, "The whole modulator").
 
 ## Commands
 
@@ -118,13 +124,16 @@ everything that failed is on the list of open items, signoff/pending.
 
 - `make demo` runs the main job: the whole modulator on transistors at the typical corner (the -6 dBFS tone at
   0.257169 fs, 8 + 256 cycles, through `signoff sim`), and plots its output spectrum to build/demo/spectrum_tt.png.
-  It takes about an hour on one core of this machine.
+  It takes about half an hour on one core of this machine with nothing else running. On a fresh clone of an earlier commit
+  it stopped with "Error 1" after the simulation and before the picture, since `signoff sim` returns non-zero while
+  the row `agree` (the model's) has no figure (design review G12, with the model's work); the target is unchanged
+  since. The simulation's figures are printed, and its codes are in build/signoff/qmod.sim.mod/spec/mod/tt/codes.txt.
 - `make check` passes the tests: it builds the drawn cells (`make layout`: s1net and OTA1's three leaves), joins
-  the fingers of s1net's extraction into devices (`make extracted`: `signoff extract`, then tools/merge_fingers.py),
+  the fingers of their extractions into devices (`make extracted`: `signoff extract`, then tools/merge_fingers.py),
   runs the project's tests (`pytest`: tools/spectrum.py and tools/merge_fingers.py) and then `signoff run`, whole,
   at every corner, on each configuration in signoff/ (qmod.toml, the whole modulator; s1net.toml and ota1.toml,
   the drawn cells: DRC, LVS, extraction and each one's row). CI (.ci/run) checks the tools and runs `make check`.
-- `make crossed` (outside CI, about 30 minutes on eight cores) runs each block's shortest bench at the crossed
+- `make crossed` (outside CI, about 11 minutes on eight cores) runs each block's shortest bench at the crossed
   corners of sweeps/crossed.toml and writes the table of docs/crossed-corners.md.
 
 Both first install the Python packages that the project imports (requirements.txt: numpy, pytest, matplotlib)

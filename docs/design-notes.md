@@ -493,6 +493,13 @@ unless a note says otherwise.
   the KLU run also passed with XMDD made an ideal capacitor (the whole modulator's section): the gate's own fast
   channel pole on vdd is what the step control trips on, as the first cut's MIM (a 1.4 ps pole) did. Fix: L = 3 um
   (19 to 34 ps, still well inside the 100 ps edges), the same area.
+  CI on a fresh clone of adcbbc6 (the 3 um gate, OTA1 drawn; .ci/run alone on eight cores, empty HOME, 2026-12-22
+  05:00, 30 minutes in all, rc 0): all three whole-modulator runs through, sign_db 69.7 / 72.5 / 76.9 dB at tt /
+  slow / fast, power 5.33 / 4.36 / 6.32 mW, vg_shift 10.1 / 1.11 / 18.2 mV.
+- **The whole-modulator run's time, alone on the machine (met).** The same CI run: 28.0 / 26.3 / 28.2 minutes at tt
+  / slow / fast (from each run's deck being written to its log's last write), against the plan's 40 minutes a corner; the
+  58 to 62 minutes of CI on 64fe29e were taken with other runs on the machine. CI on two cores was not timed on this
+  circuit.
 
 ## Stage-1 offset under mismatch (benches/s1_offset.sp, row s1_offset)
 
