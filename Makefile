@@ -74,8 +74,8 @@ layout:
 
 # The netlists that the modulator's benches simulate for the drawn cells: Magic's extraction (through
 # `signoff extract`, which also matches it to the schematic) with each transistor's fingers joined back into
-# one device (tools/merge_fingers.py): the same capacitances, a quarter of the PSP instances (in ota1_amp 25
-# where Magic's netlist has about 1,200). The schematic is passed along, so that a device drawn as units (OTA1's
+# one device (tools/merge_fingers.py): the same capacitances, far fewer PSP instances (s1net 84 where Magic's
+# netlist has 334, ota1_amp 35 where it has about 1,280). The schematic is passed along, so that a device drawn as units (OTA1's
 # input pair) keeps the schematic's units, each its own instance and mismatch draw. signoff/qmod.toml and
 # sweeps/crossed.toml name s1net's and OTA1's three leaves' (ota1_amp, ota1_cmfb, ota1_rst) as their `extracted`
 # netlists; s1net.toml and ota1.toml judge Magic's own netlists.
