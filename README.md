@@ -85,7 +85,10 @@ and chopping OTA1 (the plan's fallback) is what would give one (docs/design-note
 1.82 mA at tt, OTA2 0.29 mA. The planted faults: ota1_cascode_length (the NMOS cascodes' length typed 3 for 0.3 in
 the schematic and the layout script alike, the drawn cell rebuilt and extracted) caught by ota1_pm (21.6 to 28.6 deg
 at the three corners) in CI's faults check of qmod.toml; s1net_steering_swap (two steering wires of array A
-exchanged in layout/s1net.tcl, the GDS rebuilt from the patched script) caught by s1net's LVS.
+exchanged in layout/s1net.tcl, the GDS rebuilt from the patched script) caught by s1net's LVS. The comp,
+comp_offset (all 16 samples) and switch benches still start from the simulator's transient operating point (their
+logs in that run say "Transient op started"; design review G5, open): their rows' figures are printed as met, but
+rest on an operating point that did not converge as a DC one.
 
 **Crossed corners** (outside CI, `make crossed`, 10.7 minutes on eight cores; docs/crossed-corners.md, the run on
 95156fb, this circuit but the supply decap's gate then 1 um long, not rerun since): settle 0.0629% at ss 85 C 1.08 V
