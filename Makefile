@@ -20,11 +20,19 @@ netlists: build/spice/qseq.spice
 build/spice/qseq.spice: rtl/qseq.sv tools/qseq_spice.py
 	$(PYTHON) tools/qseq_spice.py $@
 
-# The main job: the whole modulator on transistors at the typical corner, and its output spectrum.
+# The main job: the whole modulator on transistors at the typical corner, and its output spectrum. `signoff sim`
+# returns non-zero while a row of the bench has no figure (agree, until the model exists), so the demo judges
+# the run by its own output: it ends with the picture whenever the simulation wrote its codes, and fails when it
+# did not (no codes: a solver stop or a crash) (design review G12).
+DEMO_DIR := build/signoff/qmod.sim.mod/spec/mod/tt
 demo: deps netlists extracted
-	signoff sim $(CONFIG) mod --corner tt
+	@echo "demo: the whole modulator on transistors at tt (264 cycles, one ngspice thread: about 30 minutes);"
+	@echo "      log: build/demo/mod_tt.log and $(DEMO_DIR)/; the spectrum: build/demo/spectrum_tt.png"
 	@mkdir -p build/demo
-	$(PYTHON) tools/spectrum.py plot build/signoff/qmod.sim.mod/spec/mod/tt/codes.txt --freq $(T_TONE) \
+	-signoff sim $(CONFIG) mod --corner tt > build/demo/mod_tt.log 2>&1
+	@tail -n 12 build/demo/mod_tt.log
+	@test -s $(DEMO_DIR)/codes.txt || { echo "demo: the run wrote no codes (see build/demo/mod_tt.log)"; exit 1; }
+	$(PYTHON) tools/spectrum.py plot $(DEMO_DIR)/codes.txt --freq $(T_TONE) \
 	  --out build/demo/spectrum_tt.png --title "qmod, transistors, tt: -6 dBFS at 0.257169 fs, 256 cycles"
 
 # The project's own tests (measurement code).

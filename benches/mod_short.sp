@@ -6,8 +6,7 @@ qmod whole modulator on transistors, short check: -6 dBFS IF tone at 0.29 fs, 8 
 
 * --- OPTIONS ----------------------------------------------------------------------------------------
 * Integration and tolerances come from the sign-off configuration (signoff/qmod.toml, [spice]); the solver
-* (KLU with cshunt) from the shared fixture, mod_fixture.inc. The control block makes a run that stops short
-* again once with the sparse solver.
+* (KLU with cshunt) from the shared fixture, mod_fixture.inc: one solver, no retry (design review G8).
 
 * --- PARAMETERS (the tone and the length; the rest is the shared fixture) ----------------------------
 .param fin = 0.29
@@ -17,19 +16,12 @@ qmod whole modulator on transistors, short check: -6 dBFS IF tone at 0.29 fs, 8 
 * --- CONTROL ----------------------------------------------------------------------------------------
 .control
 tran 1n $&tstop 0 1n
-* A run that stops short of the record ('timestep too small' on vdd at a comparator decision, under one solver
-* and not the other: docs/design-notes.md, "The whole-modulator run stopped short") is made again once with the
-* sparse solver; a run still short gives no figure at all (never the zeros of a short record).
+* One solver a deck (KLU with cshunt, from the fixture), no retry: the sign-off voids a run whose log holds
+* 'Timestep too small' whatever a retry in the same log would do (design review G8). A run that stops short of
+* the record gives no figure at all (never the zeros of a short record).
 let t_end = time[length(time) - 1]
 if t_end lt 0.999 * $&tstop
-  echo "solver: the run stopped at $&t_end s under KLU; made again with the sparse solver"
-  reset
-  option sparse
-  tran 1n $&tstop 0 1n
-end
-let t_end = time[length(time) - 1]
-if t_end lt 0.999 * $&tstop
-  echo "solver: the run stopped at $&t_end s under the sparse solver too; no figures"
+  echo "solver: the run stopped at $&t_end s; no figures"
   quit
 end
 * power delivered by every supply and reference input, averaged over the record

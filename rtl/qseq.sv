@@ -5,7 +5,7 @@
 // the steering switches of arrays A and B; a combinational code select picks, from the comparators'
 // thermometer bits, the code that each array's reference switches take in phase 2 (the upconversion
 // mixer: the I code with the sign of cos, or the Q code with the sign of -sin); and it gives the binary
-// codes of the comparators' held decisions.
+// codes of the comparators' held decisions (the DAC's level: the number of ones in each thermometer word).
 //
 // Clocking: clk is phase 1 (high for the first 7 ns of each cycle). The counter advances on its rise, so
 // s settles early in phase 1. The comparators decide at PL, 3 ns into phase 1, and their SR latches hold
@@ -60,10 +60,13 @@ module qseq (
   assign ca = (a_takes_i ? tI : tQ) ^ {3{g[0]}};
   assign cb = (a_takes_i ? tQ : tI) ^ {3{g[1]}};
 
-  // Thermometer to offset binary: 000 -> 00, 001 -> 01, 011 -> 10, 111 -> 11. A single bubble (a
-  // comparator out of order) gives a neighbouring level: 010 -> 10, 100 -> 01, 101 -> 01, 110 -> 11.
+  // Code of a decision: the level that the DAC feeds back, the number of ones in the thermometer word
+  // (each unit of an array takes its own bit), as offset binary: 000 -> 00, 001 -> 01, 011 -> 10, 111 -> 11.
+  // A bubble (a comparator out of order) reads as the DAC's level too: 010 and 100 -> 01, 101 and 110 -> 10
+  // (design review G11: a bubble-corrected decode would give codes that the loop did not feed back).
+  // The count's high bit is the majority of the three bits, its low bit their parity.
   function automatic logic [1:0] to_binary(input logic [2:0] t);
-    to_binary = {t[1], t[2] | (t[0] & ~t[1])};
+    to_binary = {(t[0] & t[1]) | (t[1] & t[2]) | (t[0] & t[2]), t[0] ^ t[1] ^ t[2]};
   endfunction
 
   assign di = to_binary(tI);

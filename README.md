@@ -36,7 +36,7 @@ and flow are not built (signoff/pending lists every open item).
 | comp, ladder | spice/comp.spice, ladder.spice | switched-capacitor front end, double-tail comparator, SR latch; rppd threshold ladder |
 | clkbuf, swdrv | spice/clkbuf.spice, swdrv.spice | phase rails; phase-gated steering and reference selects |
 | bias, decap | spice/bias.spice, decap.spice | bias from IBIAS, vgcm and vgb; cap_cmim decoupling |
-| qseq | rtl/qseq.sv | the quarter-rate sequencer (Gray counter of two flip-flops, a gate decode of the LO state, code select, thermometer to binary), mapped by Yosys onto sg13g2_stdcell (tools/qseq_spice.py): 27 cells, 266 transistors |
+| qseq | rtl/qseq.sv | the quarter-rate sequencer (Gray counter of two flip-flops, a gate decode of the LO state, code select, the DAC's level as the output code), mapped by Yosys onto sg13g2_stdcell (tools/qseq_spice.py): 33 cells, 302 transistors |
 
 ## Results
 
@@ -127,10 +127,11 @@ everything that failed is on the list of open items, signoff/pending.
 
 - `make demo` runs the main job: the whole modulator on transistors at the typical corner (the -6 dBFS tone at
   0.257169 fs, 8 + 256 cycles, through `signoff sim`), and plots its output spectrum to build/demo/spectrum_tt.png.
-  It takes about half an hour on one core of this machine with nothing else running. On a fresh clone of an earlier commit
-  it stopped with "Error 1" after the simulation and before the picture, since `signoff sim` returns non-zero while
-  the row `agree` (the model's) has no figure (design review G12, with the model's work); the target is unchanged
-  since. The simulation's figures are printed, and its codes are in build/signoff/qmod.sim.mod/spec/mod/tt/codes.txt.
+  It takes about half an hour on one core of this machine with nothing else running, says so before it starts,
+  and logs the simulation to build/demo/mod_tt.log. `signoff sim` returns non-zero while the row `agree` (the
+  model's) has no figure, so the demo judges the run by its codes: it ends with the picture whenever the simulation
+  wrote them and fails when it did not (design review G12; not yet run on a fresh clone in this form). The
+  simulation's codes are in build/signoff/qmod.sim.mod/spec/mod/tt/codes.txt.
 - `make check` passes the tests: it builds the drawn cells (`make layout`: s1net and OTA1's three leaves), joins
   the fingers of their extractions into devices (`make extracted`: `signoff extract`, then tools/merge_fingers.py),
   runs the project's tests (`pytest`: tools/spectrum.py and tools/merge_fingers.py) and then `signoff run`, whole,

@@ -55,11 +55,11 @@ sequencer's bench (not built); G9 and G10 follow once the specification stands. 
 | G5 | Operating points of the comp, comp_offset and switch benches fall back to a transient one at slow. | Not yet: start in phase 1 with every switched node on a DC path. | Those benches' logs. | open (with the model's work); `make crossed` shows the same notes on comp and switch |
 | G6 | `dac_in_time` taken at 300 mV of overdrive. | Not yet: near-threshold inputs. | `dac_in_time`. | open (with the model's work) |
 | G7 | The settle step starts from zero output, not from the swing's extreme. | Not yet: warm-up cycles and a step from minus to plus the peak. | `settle`. | open (with the model's work) |
-| G8 | The whole-modulator decks' solver retry can never give a figure. | Not yet: one solver a deck. | mod, mod_short decks. | open (with the model's work) |
+| G8 | The whole-modulator decks' solver retry can never give a figure. | One solver a deck (KLU with cshunt, from mod_fixture.inc), no retry; a run that stops short quits with no figure. | mod, mod_short decks; CI's mod runs (the 8fd2fc2 successor's run). | fixed in the decks |
 | G9 | Array B's common-mode cancellation follows vgcm, not vref. | Not yet. | `vg_cm` at every corner and crossing. | later (vg_cm met: CI at tt, slow, fast; 15.3 mV at most at the crossings) |
 | G10 | The specification names StrongARM comparators. | Not yet: one recorded NMOS-input StrongARM attempt. | comp rows; the datasheet. | later |
-| G11 | qseq's thermometer decode disagrees with the DAC's level on bubble codes. | Not yet. | `seq_bench` (not built). | open (with the sequencer's bench) |
-| G12 | `make demo` stops with Error 1 before its picture. | Not yet. | `make demo` on a fresh clone. | open (with the model's work) |
+| G11 | qseq's thermometer decode disagrees with the DAC's level on bubble codes. | DI and DQ are the number of ones in each thermometer word (majority and parity), in rtl/qseq.sv; 33 cells, 302 transistors. | An Icarus run of qseq over the eight 3-bit words (not committed); the `seq_bench` row's directed stimulus is not built. | fixed in the RTL; its bench open |
+| G12 | `make demo` stops with Error 1 before its picture. | The demo says what it runs, for how long and where its log is, judges the run by its codes, and ends with the spectrum whenever the simulation wrote them. | `make demo` on a fresh clone (not yet run). | fixed in the Makefile; not yet run on a fresh clone |
 | H1 | CI time with 54 model runs. | The model's runs lean (not built). | CI's time on eight and two cores. | open (the model is not built); CI without the model 30 minutes alone on eight cores (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); not timed on two cores |
 | H2 | One sample is one die only within one deck; the I/Q gain counted twice. | The model's parameter map (not built). | The model's test. | open |
 | H3 | The sequencer's bench sees only legal thermometer words. | A directed stimulus (not built). | `seq_bench`. | open |
