@@ -29,6 +29,7 @@ demo: deps netlists extracted
 	@echo "demo: the whole modulator on transistors at tt (264 cycles, one ngspice thread: about 30 minutes);"
 	@echo "      log: build/demo/mod_tt.log and $(DEMO_DIR)/; the spectrum: build/demo/spectrum_tt.png"
 	@mkdir -p build/demo
+	@rm -f $(DEMO_DIR)/codes.txt
 	-signoff sim $(CONFIG) mod --corner tt > build/demo/mod_tt.log 2>&1
 	@tail -n 12 build/demo/mod_tt.log
 	@test -s $(DEMO_DIR)/codes.txt || { echo "demo: the run wrote no codes (see build/demo/mod_tt.log)"; exit 1; }
