@@ -167,7 +167,7 @@ module qmod_model (
     end
     for (int i = 0; i < line.len() && line[i] != "#"; i++) text = {text, line.substr(i, i)};
     if ($sscanf(text, "%s", x) != 1) return;          // blank or comment only
-    if (eq < 0) $fatal(1, "qmod_model: %s line %0d: not 'name = value': '%s'", params, number, text);
+    if (eq < 0) $fatal(1, "qmod_model: %s line %0d, entry '%s': not 'name = value': '%s'", params, number, x, text);
     left = text.substr(0, eq - 1);
     right = text.substr(eq + 1, text.len() - 1);
     if ($sscanf(left, "%s %s", name, extra) != 1)
