@@ -914,3 +914,26 @@ extracted, the rest schematic). What failed (figures from that run):
 - **SNDR on the 256-cycle record means little.** At 256 points the band of +-0.007546 fs holds 3.9 bins either
   side, fewer than the tone's own +-4 bins. tools/spectrum.py prints sndr_db only for records of 4096 points or
   more (the model's 2^13); the function rows use the tone fit.
+
+## Real-number model (rtl/qmod_model.sv, rtl/qmod_run.sv, tools/qmod_model.py)
+
+Figures here are the model's (Icarus 13.0), on tests/cases/ideal.params unless a note says otherwise.
+
+- **The sequencer never saw reset.** With rst_n declared low from time 0 there is no falling edge, so qseq's
+  Gray counter stayed unknown and the model stopped at its first phase 2 ("s, ca or cb unknown"). Fix: the run
+  top starts rst_n high and drops it at time 0 once every process is waiting (`#0`), as a reset edge.
+- **`$isunknown` of a concatenation reads known bits as unknown.** Under Icarus 13.0 `$isunknown({s, ca, cb})`
+  returned 1 with s = 0001, ca = cb = 001 (on one vector it is right). Fix: the reduction XOR of the
+  concatenation compared with `=== 1'bx`.
+- **A sloped gain table is not "about the same" as its mean.** A test took A(w) from 20 to 40 over +-1 V against
+  30 flat and expected the same leak of a 1 mV stage-2 offset: it read 0.41 mV against 0.16 mV. Cause: the
+  leak w (1 + Cin/CF1) / A(w) is then even in w, so the tone's w1 swing makes DC of its own. Fix: the test checks
+  linear interpolation exactly (a middle point on the line changes no code, one off it does) and the flat
+  ends (points beyond the swing change no code).
+- **SNDR on 2^11 points reads high.** The band holds about 31 bins a side there, and the tone's and DC's 18 are
+  left out, so a white floor reads about 4 dB low (n1_vrms = 1 mV: 63.9 dB against 61.7 dB computed); the ideal
+  model reads 76.8 dB on 2^11 points against 80.92 dB on 2^13. The tests compare figures on equal records only,
+  and hold the SNDR of record to 2^13 points.
+- **Observed, not a failure: the DAC's unit mismatch is unshaped.** Array units 300 fF +-1% (303/298/301 fF A,
+  299/302/300 fF B, every other entry ideal): sndr_db 65.1 dB; +-0.1%: 78.5 dB (`figures`, noise off). The kit's
+  cap_cmim mismatch (1%/sqrt(um^2)) gives about 0.07% for a 300 fF unit, so the sample runs should show it small.
