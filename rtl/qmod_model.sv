@@ -305,14 +305,15 @@ module qmod_model (
     off[Q][2] = p("offhi_q");
     n1_vrms = p("n1_vrms");
     n2_vrms = p("n2_vrms");
-    // Laws the circuit can't break: positive capacitors and gains, fractions in [0, 1).
-    for (int k = 1; k <= 18; k++)
+    // Laws the circuit can't break: positive capacitors and gains, fractions of magnitude below 1 (a negative
+    // settle is an overshoot).
+    for (int k = index_of("ca0"); k <= index_of("cdq2"); k++)
       if (value[k] <= 0.0) $fatal(1, "qmod_model: %s: entry '%s' = %g is not a capacitance", params, NAMES[k], value[k]);
     if (vref <= 0.0) $fatal(1, "qmod_model: %s: entry 'vref' = %g is not positive", params, vref);
     if (cp1 < 0.0 || cp2 < 0.0) $fatal(1, "qmod_model: %s: entry 'cp1' or 'cp2' is negative", params);
     for (int k = index_of("settle1"); k <= index_of("eps_b"); k++)
-      if (value[k] < 0.0 || value[k] >= 1.0)
-        $fatal(1, "qmod_model: %s: entry '%s' = %g is not a fraction in [0, 1)", params, NAMES[k], value[k]);
+      if (value[k] <= -1.0 || value[k] >= 1.0)
+        $fatal(1, "qmod_model: %s: entry '%s' = %g is not a fraction of magnitude below 1", params, NAMES[k], value[k]);
     if (n1_vrms < 0.0 || n2_vrms < 0.0) $fatal(1, "qmod_model: %s: entry 'n1_vrms' or 'n2_vrms' is negative", params);
     for (int k = 0; k < NTAB; k++)
       for (int r = 0; r < rows[k]; r++)

@@ -256,6 +256,8 @@ BROKEN = {
     "table not increasing": (without("ota1_a0") + "ota1_a0 = 1 1e9\nota1_a0 = -1 1e9\n", "ota1_a0"),
     "table row of one value": (without("ota1_a0") + "ota1_a0 = -1 1e9\nota1_a0 = 1\n", "ota1_a0"),
     "negative capacitance": (IDEAL.read_text().replace("cf1q = 2400e-15", "cf1q = -2400e-15"), "cf1q"),
+    "settle of 1": (IDEAL.read_text().replace("settle2 = 0", "settle2 = 1"), "settle2"),
+    "zero gain": (without("ota2_a0") + "ota2_a0 = -1 1e9\nota2_a0 = 1 0\n", "ota2_a0"),
 }
 
 
