@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/qmod.toml
 T_TONE := 0.007169
 
-.PHONY: all deps netlists demo test check crossed clean extracted
+.PHONY: all deps netlists demo test check crossed clean extracted ntf
 
 all: netlists
 
@@ -35,6 +35,11 @@ demo: deps netlists extracted
 	@test -s $(DEMO_DIR)/codes.txt || { echo "demo: the run wrote no codes (see build/demo/mod_tt.log)"; exit 1; }
 	$(PYTHON) tools/spectrum.py plot $(DEMO_DIR)/codes.txt --freq $(T_TONE) \
 	  --out build/demo/spectrum_tt.png --title "qmod, transistors, tt: -6 dBFS at 0.257169 fs, 256 cycles"
+
+# The datasheet's NTF plot (docs/ntf.png): the linearised loop with the published and the drawn coefficients,
+# from their equations (tools/ntf.py, which also prints the poles and the in-band and fs/2 figures).
+ntf: deps
+	$(PYTHON) tools/ntf.py --out docs/ntf.png
 
 # The project's own tests (measurement code).
 test: deps
