@@ -908,6 +908,26 @@ extracted, the rest schematic). What failed (figures from that run):
   straight and B to Q straight happen in the same state, and so on for the other three pairs) and wrote them as
   `assign` aliases. A SPICE subcircuit cannot put two ports on one net. Fix: tools/qseq_spice.py joins an alias of
   an inner net under one name, and drives the second of two aliased ports through a sg13g2_buf_1.
+- **The flow's power grid did not fit a core sized by utilisation.** At CORE_UTILIZATION 20 the die came out
+  91.3 um square and the platform's grid stopped at PDN-0185 ("Insufficient width (52.92 um) to add straps on
+  layer TopMetal2 ... with total strap width 40.0 um and offset 13.6 um"). Fix: a fixed core of 59.5 x 56.7 um (124 sites, 15 rows) inside a
+  95 um die (flow/config.mk); the block is larger than its cells need, the price of the stock grid.
+- **The setup check on the selects vanished from the SDC.** s, ca and cb are due at P2's rise (a -max output
+  delay on the rise of the virtual clock P2) and held until P2's fall (a -min delay on its fall); written without
+  -add_delay, the second set_output_delay replaced the first, and the timing report had no setup path group P2 at
+  all, with the slack still positive. Found by reading the report. Fix: -add_delay on the second; and
+  flow/slack.tcl now fails when check_setup finds an unconstrained endpoint or when any signal port has no setup
+  or no hold check (a port slack of INF), so that a constraint lost this way can't pass as a positive slack.
+- **The stock DRC flags a block for chip densities.** The platform's KLayout deck (ORFS' `make drc`) gave 15
+  markers on the routed block, all density rules: global Activ, GatPoly and Metal1 to Metal5 densities
+  and the 800 x 800 um window coverages, each over the whole 95 um die. Those rules hold for a chip, which is
+  filled at its top level. Fix: flow/run.sh runs the kit's maximal deck (run_drc.py) with --no_density: 0 errors;
+  the density rules are left to the chip and not judged on this block.
+- **The loop bench's unknown-word test read every word as unknown.** `$isunknown({tI, tQ})` on the model's output
+  wires returned true for known words in Icarus 13 (every cycle of the stand-in's stream failed with words such
+  as 001). Cause: Icarus 13 returns 1 for $isunknown of a concatenation that holds a net (a four-line test:
+  $isunknown({w, b}) = 1 and $isunknown(w) = 0 with w = 001 a net and b = 011 a variable). Fix: benches/seq_loop_tb.sv tests
+  for an X or Z by the reduction XOR (`(^{tI, tQ}) === 1'bx`), which Icarus gives right.
 
 ## Measurement
 
