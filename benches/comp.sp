@@ -33,9 +33,10 @@ VRN refns 0 {vcm-vref/2}
 RRN refns refn 10
 VVG vgs 0 {vgc}
 RVG vgs vgcm 10
-* bench phases: 0 to vdd, 100 ps edges, through 50 ohm
-VP1 p1s 0 PULSE(0 {vdd} 0 100p 100p 6.9n {T})
-VP1D p1ds 0 PULSE(0 {vdd} 0 100p 100p 7.1n {T})
+* bench phases: 0 to vdd, 100 ps edges, through 50 ohm; the run starts in phase 1 (P1 and P1D high), where
+* every switched node of the front end is on a DC path, so the operating point is a DC one (design review G5)
+VP1 p1s 0 PULSE({vdd} 0 7.0n 100p 100p {T-7.1n} {T})
+VP1D p1ds 0 PULSE({vdd} 0 7.2n 100p 100p {T-7.3n} {T})
 VP2 p2s 0 PULSE(0 {vdd} 7.5n 100p 100p 6.9n {T})
 VP2D p2ds 0 PULSE(0 {vdd} 7.5n 100p 100p 7.1n {T})
 VPL pls 0 PULSE(0 {vdd} 3n 100p 100p 3.9n {T})

@@ -42,7 +42,11 @@ VINN inn_s 0 SIN({vcm} {-amp} {fin / T} 0 0 0)
 RINN inn_s inn 500
 * Phases, 0 to vdd, 100 ps edges, through 50 ohm; 50% points: P1 0 to 7.0 ns, P1D to 7.2 ns,
 * P2 7.5 to 14.5 ns, P2D to 14.7 ns, PL 3.0 to 7.0 ns. P1 and P1D start high, so that at t = 0 the circuit
-* is in phase 1 and reset, and every switched-capacitor node has a DC path for the operating point.
+* is in phase 1 and reset, and every switched-capacitor node has a DC path for the operating point. PL's first
+* pulse is in cycle 1: at t = 0 the comparators' front-end plates hold the operating point's charge, the same on
+* both sides, so a decision in cycle 0 starts all six latches from an exact balance, where the solver stopped
+* ('timestep too small' on vdd at 3.7 to 3.8 ns at slow, under KLU and the sparse solver, with 0.01 or 0.1 fF
+* cshunt: docs/design-notes.md, the whole modulator). From cycle 1 on the front ends have sampled their taps.
 VP1 p1_s 0 PULSE({vdd} 0 6.95n 100p 100p {T - 7.05n} {T})
 RP1 p1_s p1 50
 VP1D p1d_s 0 PULSE({vdd} 0 7.15n 100p 100p {T - 7.25n} {T})
@@ -51,7 +55,7 @@ VP2 p2_s 0 PULSE(0 {vdd} 7.45n 100p 100p 6.9n {T})
 RP2 p2_s p2 50
 VP2D p2d_s 0 PULSE(0 {vdd} 7.45n 100p 100p 7.1n {T})
 RP2D p2d_s p2d 50
-VPL pl_s 0 PULSE(0 {vdd} 2.95n 100p 100p 3.9n {T})
+VPL pl_s 0 PULSE(0 {vdd} {T + 2.95n} 100p 100p 3.9n {T})
 RPL pl_s pl 50
 * RSTN low for the first 4 cycles, released 2 ns into phase 1 of cycle 4 (away from the clock edge).
 VRST rstn_s 0 PWL(0 0 {4 * T + 2n} 0 {4 * T + 2.1n} {vdd})

@@ -61,11 +61,12 @@ VVG2P vg2p 0 {vgcm}
 VVG2N vg2n 0 {vgcm}
 VO2P o2p 0 {vcm}
 VO2N o2n 0 {vcm}
-* phase rails, 100 ps edges: P1 0 to 7.0 ns, P1D to 7.2 ns, P2 7.5 to 14.5 ns, P2D to 14.7 ns
-VPH1 ph1 0 PULSE(0 {vdd} 0 {tr} {tr} {7.0n-tr} {T})
-VPH1B ph1b 0 PULSE({vdd} 0 0 {tr} {tr} {7.0n-tr} {T})
-VPH1D ph1d 0 PULSE(0 {vdd} 0 {tr} {tr} {7.2n-tr} {T})
-VPH1DB ph1db 0 PULSE({vdd} 0 0 {tr} {tr} {7.2n-tr} {T})
+* phase rails, 100 ps edges: P1 0 to 7.0 ns, P1D to 7.2 ns, P2 7.5 to 14.5 ns, P2D to 14.7 ns; the run starts in
+* phase 1 (P1 and P1D high from t = 0), where every switched node is on a DC path (design review G5)
+VPH1 ph1 0 PULSE({vdd} 0 7.0n {tr} {tr} {T-7.0n-tr} {T})
+VPH1B ph1b 0 PULSE(0 {vdd} 7.0n {tr} {tr} {T-7.0n-tr} {T})
+VPH1D ph1d 0 PULSE({vdd} 0 7.2n {tr} {tr} {T-7.2n-tr} {T})
+VPH1DB ph1db 0 PULSE(0 {vdd} 7.2n {tr} {tr} {T-7.2n-tr} {T})
 VPH2 ph2 0 PULSE(0 {vdd} 7.5n {tr} {tr} {7.0n-tr} {T})
 VPH2B ph2b 0 PULSE({vdd} 0 7.5n {tr} {tr} {7.0n-tr} {T})
 VPH2D ph2d 0 PULSE(0 {vdd} 7.5n {tr} {tr} {7.2n-tr} {T})

@@ -268,6 +268,24 @@ unless a note says otherwise.
   reset swings it; a capacitor there must not leave a code-dependent error at the end of the reset (1 pF against
   about 150 fF of plates: ~26 mV at first, a 5.8 ns recovery), so the choice (a larger capacitor, or lcm from VCM)
   waits for a run of the whole modulator at the three corners.
+- **The slow run stopped at its first comparator decision again: the front ends start balanced (cause found).**
+  With the sequencer's output as the DAC's level (six more cells, design review G11) and the retry gone (one solver
+  a deck, G8), CI on a fresh clone of ec1d7f2 ended SIGNOFF FAIL on qmod's spec: the mod run at slow stopped with
+  'timestep too small' on vdd at 3.84 ns (the first PL's decision) under KLU with 0.01 fF cshunt. Copies of that
+  run's deck (plain ngspice, the full record's tran line, so that the step control is the run's own): 0.1 fF cshunt
+  stopped at 3.67 ns, itl4 = 40 at 3.67 to 3.84 ns, chgtol 1e-12 at 18.5 ns, the sparse solver with 0.01 fF at
+  3.77 ns; 35 ns copies, whose largest step is the tran line's length over 50, passed or stopped with no pattern.
+  The cause: at t = 0 the comparators' front-end plates hold the operating point's charge, the same on both sides
+  (the right plates float in phase 1 and the operating point sets them alike), so at cycle 0's PL all six
+  comparators start from an exact balance, whatever their inputs, and the solver stops as the six latches leave it
+  (the double-tail core had survived it until the sequencer's load on the latches changed). The same stop hit the
+  settle bench's first timing run (3.73 ns). Fix (bench, not circuit): PL's first pulse is in cycle 1, after a
+  phase 2 in which every front end has sampled its taps (mod_fixture.inc, benches/settle.sp); a real modulator's
+  first cycle after power-up does not matter, and its latches are never exactly balanced. The solver stays KLU with
+  0.01 fF cshunt. The three whole-modulator runs then ran through (mod, `signoff sim ... --corner`, clones of
+  ec1d7f2 with the fixture changed, several runs on the machine): sign_db 78.2 / 71.1 / 74.8 dB at tt / slow / fast
+  (slow from a plain ngspice copy of the signoff deck and tools/spectrum.py on its codes), power 5.33 / 4.37 /
+  6.32 mW, vg_shift 10.2 / 0.75 / 18.2 mV, 27.6 / 20.8 / 27.6 minutes.
 - **Every whole-modulator run simulated twice** (design review F1). signoff runs a deck as `ngspice -b`, where
   a `.control` block's `run` simulates and the dot `.tran` line is simulated again after the block; dot `.meas`
   lines are then evaluated a second time, and a `param` measure prints 'failed'. Fix: the mod, mod_short and
