@@ -490,6 +490,29 @@ unless a note says otherwise.
   printed step_mv = 0 and drift_mv: `linearize` puts a stopped run on the whole grid of its tran line, padded with
   zeros, and an index past a vector's end reads its last value without an error. Fix: each run records whether
   it reached 88.8 ns (before it is linearised), and no figure is printed unless both did.
+- **Settle on the step that ends at the swing's peak: 0.0623% at slow against 0.05% (design review G7; open).**
+  The bench took its step in the first cycle after reset. It now clocks four warm-up cycles after reset, with
+  forced codes that bring the I integrator no net charge, then the largest step (3Cu/CF1 x 0.8 V) in cycle 8
+  (benches/settle.sp). The reset itself leaves w1 at about +0.12 V at slow: the outputs' short (a 2u/4u
+  transmission gate at mid-rail) against OTA1's output current; a plain ngspice copy of the deck read 122 mV at
+  59 ns, inside the reset. `signoff sim signoff/qmod.toml settle --corner slow` (s1net and OTA1 extracted):
+  - warm-up codes +1, -1/3, -1, -1/3: the step ran from +0.223 to +0.521 V, beyond w1's measured peak of 0.38 V:
+    error_pct 0.0193% (0.0208% at reltol 3e-4), kick 28.8%, slew 229 mV/ns;
+  - warm-up codes +1, +1/3, -1, -1/3 (the bench as committed): from +0.124 to +0.422 V: error_pct 0.0623% (0.0652%
+    at 3e-4), tail_pct 0.034%, kick 28.9%, slew 230 mV/ns, step 298.7 mV.
+  The earlier bench (the step in cycle 4, from the reset's +0.12 V to +0.42 V, the OTAs' common mode still
+  settling from reset) read 0.0495%. So the figure is not monotonic in the end point, and on the step that ends
+  nearest the measured peak it misses: the row goes back to signoff/pending with these figures. What the warm-up
+  changes (the common mode and bias a cycle after reset against four cycles later) is not yet read from the
+  waveforms; the next attempt starts there (design review G2: more slew current, or damping of the drawn cell).
+- **dac_in_time at 1 mV past each threshold (design review G6).** The settle deck's three timing runs: each
+  comparator sees 1 mV past its ladder's nominal threshold (-vth, 0, +vth) in cycle 2, after cycle 1 on the other
+  side, through 1 kohm (stage 2's output in hold), and the time from PL to its bit at the drivers is read. A search
+  at slow (2 mV steps from 7 mV inside each threshold, 14 runs, 13 minutes: too long for CI) found each bit
+  changing first at exactly 1 mV past the nominal threshold, so the bench takes that point directly: t_dac 1.677 /
+  1.488 / 1.394 ns for comparators 0 / 1 / 2 at slow, dac_margin 2.82 ns (met; 3.43 ns at 300 mV of overdrive).
+  A first version started the timing runs with PL in cycle 0 and stopped there like the whole-modulator run (the
+  front ends' balance at the first decision, above); PL now starts in cycle 1 in this deck too.
 - **The supply decap's gate was 10 um long, slower than the edges it is for (design review, G3's smaller
   repairs; mended).** XMDD, 1600 um^2 of NMOS gate on VDD, had L = 10 um: the charge reaches the middle of the gate
   through the inverted channel, 2.1 / 2.7 / 3.5 kohm a square at ss -40 C 1.08 V / tt / ff 85 C 1.32 V (the kit's
