@@ -998,3 +998,55 @@ Figures here are the model's (Icarus 13.0), on tests/cases/ideal.params unless a
 - **Observed, not a failure: the DAC's unit mismatch is unshaped.** Array units 300 fF +-1% (303/298/301 fF A,
   299/302/300 fF B, every other entry ideal): sndr_db 65.1 dB; +-0.1%: 78.5 dB (`figures`, noise off). The kit's
   cap_cmim mismatch (1%/sqrt(um^2)) gives about 0.07% for a 300 fF unit, so the sample runs should show it small.
+
+## The model's bench (tools/model_bench.py, benches/model/, bench `model`)
+
+- **The first LO periods after reset are not the offset.** A one-period window right after reset (cycles 3 to 6,
+  as short as the offset can be read) gave stage 1's change a cycle up to 2.8 times the steady one on one die
+  (tt, mismatch sample 1, both references at vcm): over 20 cycles the mean of each LO period was, in uV a cycle,
+  I -188, -174, -164, -162, -161 and Q -221, -110, -79, -80, -83. The start-up after reset takes about two LO
+  periods (its mechanism not isolated: the integrators' common-mode loops start from reset's levels), and the
+  s1_offset bench's window (cycles 3 to 10) holds part of it. Fix: the sample deck reads stage 1's I/Q gain in
+  cycles 3 to 10 and takes the offset over cycles 11 to 14, one period after two.
+- **Zero input with both references at vcm fails at slow.** With stage 1's references both at vcm (no DAC
+  charge, as benches/s1_offset.sp sets them), the sample deck at slow (nominal, ss -40 C 1.08 V) read stage 1's
+  gain as 0.167 and 0.166 (I, Q) in place of 0.375, and each LO state's charge swung by 5 mV. Cause: each
+  reference switch is one device (PMOS to VREFP, NMOS to VREFN) and at slow neither conducts at mid-rail (tool
+  notes: a 5/5 um gate is 15 kohm there), so the left plates could not move off the IF's level in phase 2;
+  s1_offset runs at tt only, where it did not show. Fix: stage 1's references at vcm +- vref/2, and codes that each
+  array brings to each integrator straight and crossed in turn, so that its charge adds up to nothing over an LO
+  period unit by unit (the same capacitors); the gain is read at +0.4 V and at -0.4 V and taken from the
+  difference, which takes out the DAC's charge and each LO state's own.
+- **The integrators' levels leak into the offsets a cycle.** With one code for every state, the DAC's charge left
+  stage 1 at a level of its own over the offset window (-24 and -17 mV on one die, with +-50 mV swings inside each
+  LO period), and stage 2, which integrates that level, at 50 to 100 mV, where OTA2's finite gain (about 500)
+  takes a charge a cycle of the order of stage 2's whole offset. Fix: array A's code is +1/3 in LO states 0 and 2
+  and -1/3 in 1 and 3, array B's -1/3 throughout, which puts each period's mean level at zero (cycle 2's step after
+  reset included), and the gain's two signs bring stage 2 back too. What a level still takes is taken out with the
+  model's own integrator equation (w_new = (CF w_old + q) / den + dw, den = CF + (CF + Cin + cp) / A(w_old)) at
+  the window's mean levels, A from the gain tables and cp from vg.sp of the same command; tests/test_model_bench.py
+  checks that on a die made by those equations.
+- **A held phase made by two sources in series spiked.** The held phase 2 adds a second source (a PWL ramp) in
+  series with the clocked rail; ramped 50 ps early, the sum reached 1.8 V on P2 for 0.1 ns and kicked the
+  virtual grounds through the switches' gates just as the hold began. Fix: each ramp of the holding source lies
+  exactly on the clocked edge that it cancels (14.45 to 14.55 ns for P2, 14.65 to 14.75 ns for P2D, the next
+  cycle's first 0.1 ns for P1), so the sum stays flat.
+- **The I/Q gain read at the end of phase 2 is another figure.** Read at the end of each phase 2 in place of
+  3 ns into the next phase 1 (s1_offset's points), the same die's I/Q gain mismatch read 0.17% in place of
+  0.018%. Cause: the charge that each LO state's switches leave at P2's fall differs from state to state by
+  tenths of a mV, and the gain cycles' differences take it in or leave it out. Fix: every reading of the clocked
+  run is s1_offset's, 3 ns into phase 1, and the held phase is a cycle of its own (cycle 15) after them.
+- **The noise copy's operating point failed.** With 1 Gohm across each feedback capacitor (the DC path of the
+  closed integrators) and probes on the feedback capacitors' voltages, gmin and source stepping failed and the
+  operating point became a transient one (no figure). Fix: 10 Mohm, noiseless (at 1 MHz, the lowest frequency
+  of the noise integral, 150 times CF1's impedance).
+- **A search too short to take a decision back.** The comparators' search, cut from 22 steps of ratio 0.75 to 11
+  of 0.6 for time, left one comparator of one die at 4.6 mV at reltol 1e-3 and 2.1 mV at 1e-4: with the steps
+  still to come adding up to 1.5 times the last, a decision inside the comparator's memory band (about +-0.5 mV,
+  benches/comp_offset.sp) was not taken back. Fix: ratio 0.7 (2.3 times; last step 0.45 mV, reach 53 mV).
+- **A vector of negative numbers.** `compose v values -0.45 -0.38 ...` read the list as one expression (the
+  OTA gain table came out with one held level of -1.16 V and the rest at +0.45 V): the gain bench refused it
+  (its held levels must increase). Fix: the grid is set element by element.
+- **A reading at the run's last time point.** At reltol 2e-3 the searches' measure at exactly the stop time
+  fell outside the run ("out of interval") and the bench stopped with no parameters. Fix: the searches are read
+  after their last window, well inside the run.

@@ -52,16 +52,16 @@ sequencer's bench (not built); G9 and G10 follow once the specification stands. 
 | G2 | The drawn OTA1 settled to 0.0757% at slow against 0.05%: a kick, a long slew and a ringing tail. | Booster tails 200 uA, booster Cc 0.4 pF and 0.2 pF across the outputs, drawn (the drawn cell's attempt 2); the settle bench prints the kick and the slew beside the error. | `settle` at slow on the drawn OTA1 (CI); `make crossed`. | partly: settle 0.0495% at slow on the drawn OTA1 (kick 28.7%, slew 233 mV/ns; CI on a fresh clone of adcbbc6, 2026-12-22 05:00); at the crossed corners (`make crossed` on 95156fb, docs/crossed-corners.md) 0.0629% at ss 85 C 1.08 V and 0.154% at ff -40 C 1.32 V against 0.05% (listed: signoff/pending, crossed-corners) |
 | G3 | OTA1's gain was measured only at the common-mode point, while the integrators swing to 0.35 to 0.38 V. | benches/ota1_swing.sp: a DC sweep of the differential output to +-0.45 V with the CMFB held, each point's incremental gain printed; the project row `ota1_a0_peak`, the least gain over +-0.38 V, >= 60 dB. The stage-1 scaling is not lowered. | `ota1_a0_peak` at tt, slow, fast (CI) and at the crossed corners. | partly: 62.7 / 62.0 / 63.2 dB at tt / slow / fast (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); at the crossed corners 50.7 dB at ff 85 C 1.08 V wcs and 54.8 dB at ss 85 C 1.08 V (listed: signoff/pending, crossed-corners); the stage-1 scaling is not lowered |
 | G4 | The settle row said "extracted core" but ran OTA1's schematic. | qmod.toml and sweeps/crossed.toml give OTA1's three leaves their layout and joined extractions; the planted fault ota1_cascode_length is the same slip in the schematic and the layout script, with the layout and extraction rebuilt. | Every bench of qmod.toml on the drawn OTA1 (CI); the fault check. | met: every bench of qmod.toml on the drawn OTA1 (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); the fault caught, ota1_pm 21.6 to 28.6 deg with the patched cascodes |
-| G5 | Operating points of the comp, comp_offset and switch benches fall back to a transient one at slow. | Not yet: start in phase 1 with every switched node on a DC path. | Those benches' logs. | open (with the model's work); `make crossed` shows the same notes on comp and switch |
-| G6 | `dac_in_time` taken at 300 mV of overdrive. | Not yet: near-threshold inputs. | `dac_in_time`. | open (with the model's work) |
-| G7 | The settle step starts from zero output, not from the swing's extreme. | Not yet: warm-up cycles and a step from minus to plus the peak. | `settle`. | open (with the model's work) |
-| G8 | The whole-modulator decks' solver retry can never give a figure. | One solver a deck (KLU with cshunt, from mod_fixture.inc), no retry; a run that stops short quits with no figure. | mod, mod_short decks; CI's mod runs (the 8fd2fc2 successor's run). | fixed in the decks |
+| G5 | Operating points of the comp, comp_offset and switch benches fall back to a transient one at slow. | The three benches start in phase 1 (P1 and P1D high from t = 0), where every switched node is on a DC path; the model bench's decks and the checks of its log refuse a transient operating point. | Those benches' logs at slow. | fixed: `signoff sim signoff/qmod.toml comp|switch|comp_offset --corner slow` (2026-12-22): gmin stepping completes, no "Transient op"; comp_decision 0.801 ns, switch_pole 0.172 ns, comp_offset nominal offsets +3.98 / +0.52 / -3.98 mV |
+| G6 | `dac_in_time` taken at 300 mV of overdrive. | Three timing runs in the settle deck, each comparator 1 mV past its ladder threshold after a cycle on the other side, through stage 2's 1 kohm; the worst of the three. | `dac_in_time`. | met: t_dac 1.677 / 1.488 / 1.394 ns, dac_margin 2.82 ns at slow (`signoff sim ... settle --corner slow`, extracted s1net and OTA1) |
+| G7 | The settle step starts from zero output, not from the swing's extreme. | Four clocked warm-up cycles after reset, then the largest step (298.7 mV) from +0.124 to +0.422 V, beyond w1's 0.38 V peak; the deck's comment rewritten. | `settle`. | measured and missed: 0.0623% at slow against 0.05% (signoff/pending; the same step ending at +0.521 V read 0.0193%) |
+| G8 | The whole-modulator decks' solver retry can never give a figure. | One solver a deck (KLU with 0.01 fF cshunt, from mod_fixture.inc), no retry; a run that stops short quits with no figure. The slow run's stop at the first decision that followed (CI of ec1d7f2) was the comparators' front ends starting balanced: PL now starts in cycle 1. | mod decks at the three corners. | fixed: 78.2 / 71.1 / 74.8 dB sign_db at tt / slow / fast, runs through (design notes, the whole modulator) |
 | G9 | Array B's common-mode cancellation follows vgcm, not vref. | Not yet. | `vg_cm` at every corner and crossing. | later (vg_cm met: CI at tt, slow, fast; 15.3 mV at most at the crossings) |
 | G10 | The specification names StrongARM comparators. | Not yet: one recorded NMOS-input StrongARM attempt. | comp rows; the datasheet. | later |
-| G11 | qseq's thermometer decode disagrees with the DAC's level on bubble codes. | DI and DQ are the number of ones in each thermometer word (majority and parity), in rtl/qseq.sv; 33 cells, 302 transistors. | An Icarus run of qseq over the eight 3-bit words (not committed); the `seq_bench` row's directed stimulus is not built. | fixed in the RTL; its bench open |
-| G12 | `make demo` stops with Error 1 before its picture. | The demo says what it runs, for how long and where its log is, judges the run by its codes, and ends with the spectrum whenever the simulation wrote them. | `make demo` on a fresh clone (not yet run). | fixed in the Makefile; not yet run on a fresh clone |
+| G11 | qseq's thermometer decode disagrees with the DAC's level on bubble codes. | DI and DQ are the number of ones in each thermometer word (majority and parity), in rtl/qseq.sv; 33 cells, 302 transistors. | The `seq` bench's directed stimulus over every LO state and pair of 3-bit words, its expectation from the DAC's level. | met: failures 0, coverage 256 on the RTL and the mapped netlist (`signoff sim ... seq`) |
+| G12 | `make demo` stops with Error 1 before its picture. | The demo says what it runs, for how long and where its log is, judges the run by its codes, and ends with the spectrum whenever the simulation wrote them. | `make demo` on a fresh clone. | fixed in the Makefile; not run on a fresh clone |
 | H1 | CI time with 54 model runs. | The model's runs lean (not built). | CI's time on eight and two cores. | open (the model is not built); CI without the model 30 minutes alone on eight cores (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); not timed on two cores |
 | H2 | One sample is one die only within one deck; the I/Q gain counted twice. | The model's parameter map (not built). | The model's test. | open |
-| H3 | The sequencer's bench sees only legal thermometer words. | A directed stimulus (not built). | `seq_bench`. | open |
+| H3 | The sequencer's bench sees only legal thermometer words. | benches/seq_tb.sv drives every LO state and every pair of 3-bit words (256), expectation from the steering table and the DAC's level (benches/seq_expect.sv); the model's loop as a second stimulus; a coverage count. | `seq_bench`. | met: coverage 256, failures 0 (and 0 over 4,096 loop cycles); the planted seq_code_sign fault gives 5,120 failures |
 | H4 | A block measurement failing at an unrun corner would void the mod run. | Not built. | The model bench at three corners. | open |
 | H5 | The review's circuit and layout changes move the model's netlists. | G1 to G4 taken first (this table); G5 to G8 and G11 go with the model and the sequencer's bench. | This table's status of each. | G1 to G4 answered as above |
