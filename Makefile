@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/qmod.toml
 T_TONE := 0.007169
 
-.PHONY: all deps netlists demo test check crossed clean extracted ntf seq flow
+.PHONY: all deps netlists demo test check crossed clean extracted ntf seq flow model
 
 all: netlists
 
@@ -21,12 +21,13 @@ build/spice/qseq.spice: rtl/qseq.sv tools/qseq_spice.py
 	$(PYTHON) tools/qseq_spice.py $@
 
 # The main job: the whole modulator on transistors at the typical corner, and its output spectrum. `signoff sim`
-# returns non-zero while a row of the bench has no figure (agree, until the model exists), so the demo judges
-# the run by its own output: it ends with the picture whenever the simulation wrote its codes, and fails when it
-# did not (no codes: a solver stop or a crash) (design review G12).
+# returns non-zero while a row of the bench misses or has no figure, so the demo judges the run by its own output:
+# it ends with the picture whenever the simulation wrote its codes, and fails when it did not (no codes: a solver
+# stop or a crash) (design review G12).
 DEMO_DIR := build/signoff/qmod.sim.mod/spec/mod/tt
 demo: deps netlists extracted
-	@echo "demo: the whole modulator on transistors at tt (264 cycles, one ngspice thread: about 30 minutes);"
+	@echo "demo: the tt block measurements and the model (about 3 minutes), then the whole modulator on transistors"
+	@echo "      at tt (264 cycles, one ngspice thread: about 30 minutes);"
 	@echo "      log: build/demo/mod_tt.log and $(DEMO_DIR)/; the spectrum: build/demo/spectrum_tt.png"
 	@mkdir -p build/demo
 	@rm -f $(DEMO_DIR)/codes.txt
@@ -72,6 +73,22 @@ seq:
 flow:
 	sh flow/run.sh $(CURDIR)/build/flow
 	$(call render,build/flow/results/ihp-sg13g2/qseq/base/6_final.gds,build/flow/qseq.png,640,640)
+
+# The real-number model at tt alone: the model bench's nominal run (tools/model_bench.py through `signoff sim`: the
+# block measurements at tt, a few minutes on one core, then rtl/qmod_model.sv for 2^13 points at both tones), and the
+# model's output spectrum at -6 dBFS and 0.257169 fs from the parameters it measured (build/model/spectrum_tt.png;
+# docs/model_spectrum_tt.png is a copy).
+MODEL_DIR := build/signoff/qmod.sim.model/spec/model/tt
+model: deps netlists extracted
+	@mkdir -p build/model
+	@rm -f $(MODEL_DIR)/params.txt
+	-signoff sim $(CONFIG) model --corner tt > build/model/model_tt.log 2>&1
+	@tail -n 8 build/model/model_tt.log
+	@test -s $(MODEL_DIR)/params.txt || { echo "model: the block measurements wrote no parameters (see build/model/model_tt.log)"; exit 1; }
+	$(PYTHON) tools/qmod_model.py run $(MODEL_DIR)/params.txt --amp 0.4 --fin 0.257169 --noise 1 --seed 1 \
+	  --codes build/model/codes_tt.txt
+	$(PYTHON) tools/spectrum.py plot build/model/codes_tt.txt --freq $(T_TONE) --out build/model/spectrum_tt.png \
+	  --title "qmod, model (parameters from the tt block benches): -6 dBFS at 0.257169 fs, 8192 points"
 
 clean:
 	rm -rf build

@@ -553,11 +553,8 @@ def leak_correct(p, notes, window, c, a1, a2):
                               f"{-1e6 * win['w2'] * (cf2 / den2 - 1):.2f} uV a cycle)")
 
 
-# The settle deck's step: cycle SETTLE_CYCLE (after SETTLE_CYCLE cycles of reset), held one phase longer.
-SETTLE_CYCLE = 2
-
-
-def settle_deck(workdir, header, netlist, levels, reltol="1e-4", cycle=SETTLE_CYCLE, name="settle"):
+def settle_deck(workdir, header, netlist, levels, reltol="3e-4", cycle=1, name="settle"):
+    """benches/model/settle.sp: the step in cycle CYCLE (after CYCLE cycles of reset), held one phase longer."""
     t2 = cycle * T_CYCLE
     times = {"old": t2 + 7.4e-9, "e": t2 + 14.4e-9, "h1": t2 + 17.9e-9, "h2": t2 + 21.4e-9}
     lines = []
@@ -668,7 +665,7 @@ def main(argv=None):
     if not seed:
         # the nominal run only: the largest step (array A at the IF's peak against code -vref, 0.3 V) from reset,
         # a cross-check of the settling fraction that the sample deck takes from its own last cycle
-        settle_deck(workdir, nom_header, netlist, levels, reltol="3e-4", cycle=1)
+        settle_deck(workdir, nom_header, netlist, levels)
         stfigs = run_deck(workdir, "settle", "settling, largest step (settle.sp)")
         for stage in (1, 2):
             s_big, raw = settle_fraction(stfigs, stage)

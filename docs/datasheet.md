@@ -249,9 +249,14 @@ run on a fresh clone of commit adcbbc6 (2026-12-22), drawn by `tools/spectrum.py
 
 ![output spectrum at tt, transistors](spectrum_tt.png)
 
-The model's 2^13-point output spectrum at tt: docs/model_spectrum_tt.png, made by `make model`.
+The model's 2^13-point output spectrum at tt (docs/model_spectrum_tt.png: `make model`'s steps, tools/qmod_model.py
+`run` and `tools/spectrum.py plot`, on the parameters that the tt block measurements gave in a `signoff sim` run of
+the mod bench on this circuit, 2026-12-22; model, noise estimate on, seed 1: SNDR 74.4 dB):
 
-The first integrator's settling waveform at slow: docs/settle_slow.png.
+![output spectrum at tt, model](model_spectrum_tt.png)
+
+The first integrator's settling waveform at slow is not plotted yet (the settle bench prints its figures only; its
+row is open, signoff/pending).
 
 The drawn stage-1 network (layout/s1net.tcl; docs/s1net_layout.png, rendered by `make layout` from the built GDS):
 
