@@ -16,7 +16,7 @@ _VDD, _VREF, _TEMP set (architecture section 6). In order, so that a failure cos
 4. tools/spectrum.py samples the output bits once a cycle and fits the tone, as the deck bench's post did;
 5. delta_db = |20 log10(a_model / a_transistors)| (the specification's `agree`).
 
-Prints `name = value` lines: the deck's (power_mw, vg_*, w*_pk_v), the spectrum's (sign_db, amplitude_v, mirror_v,
+Prints `name = value` lines: the deck's (power_mw, vg_shift_mv, w*_pk_v), the spectrum's (sign_db, amplitude_v, mirror_v,
 offset_mv, amplitude_dbfs), model_amplitude_v and delta_db. Exits non-zero, with the step's name, on any failure.
 """
 
@@ -168,8 +168,8 @@ def main():
     except model_bench.MeasurementError as error:
         raise BenchError(str(error)) from None
     deck_figs = model_bench.parse_figures(text)
-    for name in ("power_mw", "vg_shift_mv", "vg_i1_mv", "vg_q1_mv", "vg_i2_mv", "vg_q2_mv",
-                 "w1i_pk_v", "w1q_pk_v", "w2i_pk_v", "w2q_pk_v"):
+    # the figures that the deck echoes (its vg_i1_mv .. vg_q2_mv are `meas` lines, in the log for reading)
+    for name in ("power_mw", "vg_shift_mv", "w1i_pk_v", "w1q_pk_v", "w2i_pk_v", "w2q_pk_v"):
         if name not in deck_figs:
             raise BenchError(f"mod: the deck printed no {name} (log {log})")
         print(f"{name} = {deck_figs[name]}")

@@ -1050,3 +1050,18 @@ Figures here are the model's (Icarus 13.0), on tests/cases/ideal.params unless a
 - **A reading at the run's last time point.** At reltol 2e-3 the searches' measure at exactly the stop time
   fell outside the run ("out of interval") and the bench stopped with no parameters. Fix: the searches are read
   after their last window, well inside the run.
+
+## The mod bench as a command (tools/mod_bench.py, row agree)
+
+- **The model agrees with the transistors to 0.03 dB.** tools/mod_bench.py runs the corner's block measurements
+  (tools/model_bench.py's nominal run, 171 / 185 / 176 s at tt / slow / fast), the model's 256-cycle record of the
+  deck's own stimulus (noise off), then benches/mod.sp. Runs of `signoff sim signoff/qmod.toml mod --corner C` on
+  clones of 86287da's parent (three at once): model amplitude 0.200098 / 0.200004 / 0.200185 V against the
+  transistors' 0.200676 / 0.200197 / 0.200792 V, delta_db 0.025 / 0.008 / 0.026 dB (sign_db 78.2 / 71.1 / 74.8 dB,
+  power 5.33 / 4.37 / 6.32 mW, vg_shift 10.2 / 0.75 / 18.2 mV). Those runs first failed twice: the deck's title
+  line, inlined after the header, was read as a device line (fix: it becomes a comment), and then the bench asked
+  for the deck's vg_i1_mv .. vg_q2_mv, which ngspice prints as `meas` lines with their intervals, not as
+  `name = value` (fix: the bench requires only the figures that the deck echoes; the rest stay in the log). The
+  figures above are from the second runs' logs and codes, through tools/spectrum.py and the same arithmetic,
+  by hand; the bench as committed has not yet run whole.
+
