@@ -1056,7 +1056,7 @@ Figures here are the model's (Icarus 13.0), on tests/cases/ideal.params unless a
 - **The model agrees with the transistors to 0.03 dB.** tools/mod_bench.py runs the corner's block measurements
   (tools/model_bench.py's nominal run, 171 / 185 / 176 s at tt / slow / fast), the model's 256-cycle record of the
   deck's own stimulus (noise off), then benches/mod.sp. Runs of `signoff sim signoff/qmod.toml mod --corner C` on
-  clones of 86287da's parent (three at once): model amplitude 0.200098 / 0.200004 / 0.200185 V against the
+  clones of f3b9a03 with the mod bench added (three at once): model amplitude 0.200098 / 0.200004 / 0.200185 V against the
   transistors' 0.200676 / 0.200197 / 0.200792 V, delta_db 0.025 / 0.008 / 0.026 dB (sign_db 78.2 / 71.1 / 74.8 dB,
   power 5.33 / 4.37 / 6.32 mW, vg_shift 10.2 / 0.75 / 18.2 mV). Those runs first failed twice: the deck's title
   line, inlined after the header, was read as a device line (fix: it becomes a comment), and then the bench asked

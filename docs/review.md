@@ -60,8 +60,8 @@ sequencer's bench (not built); G9 and G10 follow once the specification stands. 
 | G10 | The specification names StrongARM comparators. | Not yet: one recorded NMOS-input StrongARM attempt. | comp rows; the datasheet. | later |
 | G11 | qseq's thermometer decode disagrees with the DAC's level on bubble codes. | DI and DQ are the number of ones in each thermometer word (majority and parity), in rtl/qseq.sv; 33 cells, 302 transistors. | The `seq` bench's directed stimulus over every LO state and pair of 3-bit words, its expectation from the DAC's level. | met: failures 0, coverage 256 on the RTL and the mapped netlist (`signoff sim ... seq`) |
 | G12 | `make demo` stops with Error 1 before its picture. | The demo says what it runs, for how long and where its log is, judges the run by its codes, and ends with the spectrum whenever the simulation wrote them. | `make demo` on a fresh clone. | fixed in the Makefile; not run on a fresh clone |
-| H1 | CI time with 54 model runs. | The model's runs lean (not built). | CI's time on eight and two cores. | open (the model is not built); CI without the model 30 minutes alone on eight cores (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); not timed on two cores |
-| H2 | One sample is one die only within one deck; the I/Q gain counted twice. | The model's parameter map (not built). | The model's test. | open |
+| H1 | CI time with 54 model runs. | A sample run simulates only what the draw moves (the model bench's die deck: stage 1 and 2 clocked, the six comparators, the unit capacitances) plus 25 to 30 s of nominal-only decks; s1_offset and s1_iq_gain take their figures from it (benches/s1_offset.sp no longer runs in CI). | CI's time on eight and two cores. | partly: a sample run 126 to 151 s against 1.5 minutes, a nominal run 151 to 165 s within 5 (signoff/pending, model-sample-time); the comparator-offset rows still run their own 16 samples; CI on two cores not timed |
+| H2 | One sample is one die only within one deck; the I/Q gain counted twice. | Every quantity a sample's draw moves is measured in the one ngspice session of benches/model/sample.sp; rtl/qmod_model.sv's parameter map takes the I/Q gain from the capacitances only, and dw1 as the whole stage-1 offset. | The model's test; the model bench prints the I/Q gain implied by the die's capacitances beside the one measured in the same deck. | partly: the map and the one-session deck are built; the two I/Q gains are printed (0.035% against 0.011% on one tt die), not asserted by a test |
 | H3 | The sequencer's bench sees only legal thermometer words. | benches/seq_tb.sv drives every LO state and every pair of 3-bit words (256), expectation from the steering table and the DAC's level (benches/seq_expect.sv); the model's loop as a second stimulus; a coverage count. | `seq_bench`. | met: coverage 256, failures 0 (and 0 over 4,096 loop cycles); the planted seq_code_sign fault gives 5,120 failures |
-| H4 | A block measurement failing at an unrun corner would void the mod run. | Not built. | The model bench at three corners. | open |
-| H5 | The review's circuit and layout changes move the model's netlists. | G1 to G4 taken first (this table); G5 to G8 and G11 go with the model and the sequencer's bench. | This table's status of each. | G1 to G4 answered as above |
+| H4 | A block measurement failing at an unrun corner would void the mod run. | Every block measurement runs at tt, slow and fast (model bench, nominal and 2 samples each) before the mod bench became a command; a log with "Transient op", a solver stop, an error line or a failed measure gives no parameter (tools/model_bench.py's check_log); the mod bench runs the blocks and the model first. | The model bench at three corners; the mod bench's log. | met: `signoff sim ... model --corner C --samples 2` at the three corners, every row met; the mod bench's block step 171 to 185 s at each corner |
+| H5 | The review's circuit and layout changes move the model's netlists. | G1 to G4 taken first (this table); G5 to G8 and G11 with the model and the sequencer's bench. | This table's status of each. | G1 to G8, G11, G12 answered as above; G9, G10 later |
