@@ -102,3 +102,20 @@ def test_datasheet_without_markers_fails(project):
     (project / "sheet.md").write_text("# sheet without markers\n")
     values = write_values(project / "values.csv", ["sndr,tt,70,dB,model"])
     assert run(project, values) == 1
+
+
+def test_sampled_row_takes_its_worst_in_either_order(project):
+    for order in (["sndr,tt sample 1,70,dB,schematic", "sndr,tt sample 2,60,dB,schematic"],
+                  ["sndr,tt sample 1,60,dB,schematic", "sndr,tt sample 2,70,dB,schematic"]):
+        values = write_values(project / "values.csv", order + ["sndr,slow,70,dB,x", "sndr,fast,70,dB,x"])
+        assert run(project, values) == 0
+        line = next(l for l in (project / "sheet.md").read_text().splitlines() if l.startswith("| `sndr`"))
+        assert "| 60 (sample " in line and line.rstrip().endswith("| missed |") and "model" in line
+
+
+def test_sigma_line_is_the_figure(project):
+    values = write_values(project / "values.csv", ["vg_cm,tt sample 1,40,mV,x", 'vg_cm,"tt, sigma of 2 samples",5,mV,x',
+                                                   "vg_cm,slow,1,mV,x", "vg_cm,fast,1,mV,x"])
+    assert run(project, values) == 0
+    line = next(l for l in (project / "sheet.md").read_text().splitlines() if l.startswith("| `vg_cm`"))
+    assert "| 5 (sigma of 2 samples) |" in line and line.rstrip().endswith("| met |")

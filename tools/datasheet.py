@@ -56,7 +56,8 @@ def load_pending(path):
 
 
 def load_values(path):
-    """values.csv: (row, corner) -> (value, unit, netlist). A line that can't be read stops the table."""
+    """values.csv: (row, corner) -> [(value, where, netlist)], every line of that row at that corner (a sampled row
+    has one line a sample, and one more for its statistic). A line that can't be read stops the table."""
     values = {}
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
@@ -69,11 +70,26 @@ def load_values(path):
                 raise DatasheetError(f"{path}, line {number}: the value {line['value']!r} is not a number") from None
             if not math.isfinite(value):
                 raise DatasheetError(f"{path}, line {number}: the value is not finite")
-            corner = next((c for c in CORNERS if line["where"].split()[0].strip(",") == c), None)
+            first = (line["where"] or "").split()[0].strip(",") if (line["where"] or "").split() else ""
+            corner = next((c for c in CORNERS if first == c), None)
             if corner is None:
                 raise DatasheetError(f"{path}, line {number}: {line['where']!r} is not one of the corners {CORNERS}")
-            values[(line["row"], corner)] = (value, line["unit"], line["netlist"])
+            values.setdefault((line["row"], corner), []).append((value, line["where"], line["netlist"]))
     return values
+
+
+def judged(row, lines):
+    """The figure a row is judged on at one corner: its statistic's line where it has one (sigma of the
+    samples), else the worst line against the limit (the least for a minimum, the greatest for a maximum)."""
+    statistic = [line for line in lines if "sigma" in line[1]]
+    if statistic:
+        return statistic[0]
+    return (min if "min" in row else max)(lines, key=lambda line: line[0])
+
+
+# Where each bench's figures come from (the configuration's cells: s1net and OTA1 from their extractions).
+SOURCE = {"model": "model", "seq": "logic (Icarus)", "flow": "logic (routed)", "ota2": "schematic",
+          "comp": "schematic", "comp_offset": "schematic"}
 
 
 def limit_text(row):
@@ -99,20 +115,22 @@ def table(rows, values, pending, config_name, run):
              "extractions. A dash: the row is not judged at that corner.", "",
              "| Row | Limit | Unit | tt | slow | fast | Netlist | Status |", "|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
-        corners = row.get("corners", list(CORNERS))
+        # a sampled row with no corners of its own is run at the typical corner (signoff help spec)
+        corners = row.get("corners", ["tt"] if row.get("samples") else list(CORNERS))
         cells, netlists, status = [], set(), "met"
         for corner in CORNERS:
             if corner not in corners:
                 cells.append("-")
                 continue
             got = values.get((name, corner))
-            if got is None:
+            if not got:
                 cells.append("no figure")
                 status = "no figure"
                 continue
-            value, _, netlist = got
-            cells.append(f"{value:.4g}")
-            netlists.add(netlist)
+            value, where, _ = judged(row, got)
+            cells.append(f"{value:.4g}" + (" (" + where.split(None, 1)[1].strip(", ") + ")"
+                                           if len(where.split()) > 1 else ""))
+            netlists.add(SOURCE.get(row["figure"].split(".")[0], "extracted s1net and OTA1, other blocks schematic"))
             if not meets(row, value) and status == "met":
                 status = "missed"
         key = f"{config_name}:spec:{name}"
@@ -120,7 +138,7 @@ def table(rows, values, pending, config_name, run):
             status = "open (signoff/pending): " + pending[key].split(":")[0].split(";")[0]
         elif row.get("stretch"):
             status = ("met" if status == "met" else status) + " (stretch: printed, not a gate)"
-        about = row.get("about", name).split(":")[0]
+        about = row.get("about", name).split(":")[0].replace("|", "\\|")
         lines.append(f"| `{name}`: {about} | {limit_text(row)} | {row.get('unit', '')} | " + " | ".join(cells)
                      + f" | {', '.join(sorted(netlists)) or '-'} | {status} |")
     return "\n".join(lines)

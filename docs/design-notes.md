@@ -1064,4 +1064,11 @@ Figures here are the model's (Icarus 13.0), on tests/cases/ideal.params unless a
   `name = value` (fix: the bench requires only the figures that the deck echoes; the rest stay in the log). The
   figures above are from the second runs' logs and codes, through tools/spectrum.py and the same arithmetic,
   by hand; the bench as committed has not yet run whole.
+- **The model's offset and stage 1's offset over 3 mV in one sample (open).** CI on a fresh clone of c9d85c5
+  (2026-12-22 20:14, 43 minutes): the model bench's 16 samples at tt read the stage-1 offset 0.108 to 3.19 mV and the
+  model's offset 0.137 to 3.36 mV, sample 5 over the 3 mV of both rows; every other sample under 2.6 mV. The old
+  s1_offset bench's 16 draws (another session, so other draws, and another window) had read 2.59 mV at worst:
+  with OTA1 at 0.44 mV an amplifier (its budget table, design review G1) a set of 16 stays under 3 mV with a chance
+  of about 0.6, so one sample over it is what the budget predicts. Both rows are on signoff/pending; the next
+  attempt is the plan's fallback (OTA1 chopped) or OTA1's offset under 0.35 mV.
 

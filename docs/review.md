@@ -8,18 +8,18 @@ from the runs named in README.md's results table (schematic, transistors), unles
 |---|---|---|---|---|
 | R1 | `sign_db` with the mean removed read a perfect tone at 33 dB and failed a -40 dBc image. | The tone fit (windowed least squares of tone, mirror and DC) in tools/spectrum.py; no mean removal. | `make test`: a pure tone with DC reads a mirror below -200 dB, a -40 dBc image reads 40.0 dB, a swapped or inverted pair reads -40 dB. | met (tests pass) |
 | R2 | Mid-rail switches are off at slow and cold. | Bootstrapped IF switches; virtual grounds at vgcm ~0.3 V with NMOS steering; single-device reference switches; array B reset code-free to VREFN; mid-rail TGs only on small capacitors (stage-2 sampling, CMFB, comparator front ends). | `switch` bench (Ron against level, each switch type, slow); the `function` row at slow. | partly: the `switch` bench on the extracted s1net (CI on a fresh clone of adcbbc6, 2026-12-22 05:00): switch_pole 0.172 ns at slow, boot_stress 1.55 V at fast (met); the `function` row at slow 72.5 dB on this circuit (same run); the switch bench's operating point is the simulator's transient fallback (design review G5, open) |
-| R3 | Input memory eps folds quantization noise into the band. | IF tracking tau <= 0.9 ns with the 500 ohm source (s1net sizing); eps carried by the model. | An input-memory block bench inside the `model` bench; the `sndr` row at slow. | later: the model and its block benches are not built (signoff/pending) |
+| R3 | Input memory eps folds quantization noise into the band. | IF tracking tau <= 0.9 ns with the 500 ohm source (s1net sizing); eps carried by the model. | An input-memory block bench inside the `model` bench; the `sndr` row at slow. | met in the model: eps_a and eps_b from benches/model/track.sp at each corner enter the model; sndr 74.4 / 75.8 / 72.6 dB at tt / slow / fast (CI on a fresh clone of c9d85c5) |
 | R4 | Comparators at mid-rail at slow decide slowly. | Switched-capacitor front end to each comparator, a double-tail comparator with its PMOS input at vgcm (the PMOS StrongARM of the plan decided in 1.42 ns at slow). | `comp` bench: decision time at 1 mV at slow; `comp_offset` bench: each comparator's offset through its front end, 16 mismatch samples at slow. | met on the schematic: comp_decision 0.803 ns at slow with the double-tail comparator; comp_offset sigma 6.7 / 3.3 / 5.4 mV (-vth / 0 / +vth), worst sample 16.0 mV, 16 samples at slow (CI on a fresh clone of adcbbc6, 2026-12-22 05:00; the bench asks for the sparse solver); both benches start from a transient operating point (design review G5, open) |
 | R5 | Comparator-to-DAC race ate the settling time. | Comparators fire at PL, 3.0 ns into phase 1; codes reach the drivers before P2. | `settle` bench: t_dac_ns and dac_margin_ns. | met at slow: the code reaches the drivers 1.07 ns after PL, 3.43 ns before P2 (dac_in_time; CI on a fresh clone of adcbbc6, 2026-12-22 05:00); taken at 300 mV of overdrive, not near threshold (design review G6, open) |
 | R6 | The settling budget did not close at slow. | beta x fu >= 300 MHz at slow with the pair's capacitance; switch poles <= 0.2 ns; the full phase 2. | `settle` row at slow, on the extracted s1net (OTA1 still from its schematic). | met at slow on the drawn s1net and OTA1: settle 0.0495% (CI on a fresh clone of adcbbc6, 2026-12-22 05:00; 0.0521% at reltol 3e-4), with 1% of the limit to spare; at the crossed corners (`make crossed` on 95156fb, docs/crossed-corners.md) 0.0629% at ss 85 C 1.08 V and 0.154% at ff -40 C 1.32 V against 0.05% (signoff/pending, crossed-corners) |
 | R7 | Phase margin sized in the easiest switch state. | pm_deg and cmfb_pm_deg are the worst over the switch states, each with its own network and load. | `ota1`, `ota2` benches print each state's margin beside the worst. | met on the drawn OTA1 (joined extraction): ota1 63.5 / 64.2 / 61.2 deg, CMFB 79.8 / 84.2 / 82.4 deg; ota2 (schematic) 67.2 / 68.3 / 65.9 deg, CMFB 81 to 83 deg, worst states at tt / slow / fast (CI on a fresh clone of adcbbc6, 2026-12-22 05:00) |
 | R8 | The phase-margin benches had no DC point. | Each switch held in its state's position; each capacitor-only node given a bench-only 1 Tohm path to its transient level. | `ota1`, `ota2` benches print the levels used beside those of a short transient. | partly: levels printed; the AC copies sit at vgcm, the level that a 20-cycle whole-modulator scratch run at slow held the virtual grounds at (0.29 to 0.30 V against vgcm 0.315 V); the bench's own fixture transient disagrees (0.43 to 0.53 V) and is printed as a check of the fixture |
-| R9 | Offset: a Rayleigh variable; sigma 0.5 mV fails 16% of the time. | OTA1 input pair sized for sigma <= 0.35 mV unchopped; chopping as the fallback. | `s1_offset` bench (16 mismatch samples at tt): the whole unchopped stage-1 offset; the `offset` row (model) later. | met: the whole unchopped stage-1 offset, 16 samples at tt on the drawn s1net and OTA1, worst 2.59 mV against 3 mV, per-integrator sigma 0.44 / 0.48 mV (I / Q) (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); OTA1's budget 0.44 mV sigma (the table in spice/ota1.spice, design review G1), above the plan's 0.35 mV, so the margin rests on these 16 draws (about 0.6 by the budget); chopping stays the fallback; the `offset` row (model) later |
+| R9 | Offset: a Rayleigh variable; sigma 0.5 mV fails 16% of the time. | OTA1 input pair sized for sigma <= 0.35 mV unchopped; chopping as the fallback. | `s1_offset` bench (16 mismatch samples at tt): the whole unchopped stage-1 offset; the `offset` row (model) later. | missed in one sample: s1_offset from the model bench's die deck, 16 samples at tt, 0.108 to 3.19 mV (sample 5 over 3 mV); the model's offset row 3.36 mV in the same sample (CI on a fresh clone of c9d85c5; signoff/pending); chopping OTA1 stays the fallback |
 | R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | met: the whole-modulator run 28.0 / 26.3 / 28.2 minutes at tt / slow / fast, alone on eight cores (CI on a fresh clone of adcbbc6, 2026-12-22 05:00; the whole CI 30 minutes), against the 40-minute budget; CI on two cores not timed on this circuit |
 | R11 | 1 Mohm across the IBIAS source lost 6% of the bias. | 10 Mohm across it in every bench. | benches/mod.sp, settle.sp, ota*.sp. | met (bench source) |
 | R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | partly: s1net drawn, 268 x 221 um (59,243 um^2); OTA1 drawn (amplifier 23,344 um^2, CMFB 1,528, reset 306, twice); the rest is not drawn |
 | C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels; the stage-2 DAC resets its left plates to the references' midpoint and its right plates to vgcm, so it has no common-mode step and holds stage 2's grounds at vgcm. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners on this circuit: vg_cm 10.1 / 1.11 / 18.2 mV at tt / slow / fast (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); 15.3 mV at most at the crossed corners (mod_short, `make crossed` on 95156fb) |
-| C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the bench (CI on a fresh clone of adcbbc6, 2026-12-22 05:00, 16 samples at tt, s1net and OTA1 extracted): worst 2.59 mV, met (s1_offset); the model will take it alone (F9) |
+| C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the model bench: each die's dw1 (OTA1 offsets, steering injection, all the steering does not chop) from the clocked stage 1, the model's only stage-1 offset term (F9); offset 0.137 to 3.36 mV over 16 samples at tt (CI on a fresh clone of c9d85c5) |
 
 Then the first circuit was reviewed (design review F1 to F8: runs of the whole-modulator deck and the settle
 bench, and a fresh clone tried as a new user would). Each finding with what answers it:
