@@ -132,7 +132,8 @@ channel on the right):
 node): 27.6 / 20.8 / 27.6 minutes at tt / slow / fast in the runs of this circuit's fixture (design notes, the whole
 modulator; other runs on the machine), within the plan's 40 minutes a corner. The model bench: 151 to 165 s a
 nominal run, 126 to 151 s a mismatch sample (over the 1.5 minutes that design review H1 budgets: signoff/pending). CI on a fresh clone of c9d85c5 took 43 minutes alone on eight
-cores (the issue's aim is 35); it was not timed on two cores.
+cores, and on f442f13 36 minutes (rc 0: ota1.toml and s1net.toml SIGNOFF PASS, qmod.toml SIGNOFF OPEN with only
+the rows of signoff/pending failing, its three planted faults caught); it was not timed on two cores.
 
 ## Commands
 
