@@ -1,6 +1,6 @@
 qmod whole modulator on transistors: -6 dBFS IF tone at 0.257169 fs, 8 warm-up and 256 recorded cycles
 * Figures (locked rows function_tt, function, power; project row vg_cm):
-*   sign_db, amplitude_v, mirror_v, offset_mv, amplitude_dbfs: tools/spectrum.py (the bench's post), the
+*   sign_db, amplitude_v, mirror_v, offset_mv, amplitude_dbfs: tools/spectrum.py (through tools/mod_bench.py, which runs this deck), the
 *     tone fit of the 256-cycle record at +0.007169 fs;
 *   power_mw: every supply and reference input (VDD, VREFP, VREFN, VCM, IBIAS), averaged over the record;
 *   vg_shift_mv: the worst of the four integrators' virtual-ground common mode against vgcm over the last
@@ -55,7 +55,7 @@ echo "w1i_pk_v = $&w1i_pk_v"
 echo "w1q_pk_v = $&w1q_pk_v"
 echo "w2i_pk_v = $&w2i_pk_v"
 echo "w2q_pk_v = $&w2q_pk_v"
-* the output bits for the post (tools/spectrum.py samples them once a cycle)
+* the output bits for tools/mod_bench.py (tools/spectrum.py samples them once a cycle)
 wrdata mod_codes_wave.txt v(di1) v(di0) v(dq1) v(dq0)
 .endc
 .end
