@@ -9,16 +9,16 @@
 //
 // Clocking: clk is phase 1 (high for the first 7 ns of each cycle). The counter advances on its rise, so
 // s settles early in phase 1. The comparators decide at PL, 3 ns into phase 1, and their SR latches hold
-// tI/tQ until the next decision, so ca and cb settle within phase 1 (about 1.3 ns after PL at the slow
-// corner) and are still when phase 2 gates them onto the switches.
+// tI/tQ until the next decision, so ca and cb settle within phase 1 (the dac_in_time row measures what is
+// left of it at the slow corner) and are still when phase 2 gates them onto the switches.
 // rst_n is asynchronous, active low.
 //
 // Why so few registers: this netlist runs on transistors in every whole-modulator simulation, where each
 // flip-flop is 32 PSP instances evaluated at every Newton iteration. The counter needs two flip-flops. The
 // steering needs none: the Gray count changes one bit a cycle, so a two-input decode of it does not
 // glitch, and phase 2 gates it anyway. The output codes need none either: each comparator's SR latch holds
-// its decision from one PL to the next, so di and dq change once a cycle, within about 1.5 ns of PL's
-// rise, and are still from then until the next PL (sample them at P1's rise).
+// its decision from one PL to the next, so di and dq change once a cycle, in phase 1 after PL's rise
+// (latest at the slow corner), and are still from then until the next PL (sample them at P1's rise).
 //
 //   n  g   s     A: code, goes to   B: code, goes to
 //   0  00  0001  +vI, I straight    +vQ, Q straight

@@ -8,8 +8,8 @@
 * Ports: VDD VSS; INP INN, the IF through the source impedance; VREFP VREFN, the DAC references
 * (vcm +- vref/2); VCM, the system common mode (VDD/2); IBIAS, 10 uA into the bias diode;
 * P1 P1D P2 P2D PL, the non-overlapping phases; RSTN, active-low reset of the integrators and the
-* sequencer; DI1 DI0 DQ1 DQ0, the codes of the last decision (they change within about 1.5 ns of PL's rise
-* and are still until the next PL; sample them at P1's rise).
+* sequencer; DI1 DI0 DQ1 DQ0, the codes of the last decision (they change in phase 1 after PL's rise, latest
+* at the slow corner, and are still until the next PL; sample them at P1's rise).
 *
 * Signal names: oip/oin, oqp/oqn are the stage-1 outputs w1 of I and Q; w2ip/w2in, w2qp/w2qn the
 * stage-2 outputs; vgXp is the virtual ground whose feedback capacitor goes to the p output, so it

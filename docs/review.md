@@ -16,7 +16,7 @@ from the runs named in README.md's results table (schematic, transistors), unles
 | R8 | The phase-margin benches had no DC point. | Each switch held in its state's position; each capacitor-only node given a bench-only 1 Tohm path to its transient level. | `ota1`, `ota2` benches print the levels used beside those of a short transient. | partly: levels printed; the AC copies sit at vgcm, the level that a 20-cycle whole-modulator scratch run at slow held the virtual grounds at (0.29 to 0.30 V against vgcm 0.315 V); the bench's own fixture transient disagrees (0.43 to 0.53 V) and is printed as a check of the fixture |
 | R9 | Offset: a Rayleigh variable; sigma 0.5 mV fails 16% of the time. | OTA1 input pair sized for sigma <= 0.35 mV unchopped; chopping as the fallback. | `s1_offset` bench (16 mismatch samples at tt): the whole unchopped stage-1 offset; the `offset` row (model) later. | missed in one sample: s1_offset from the model bench's die deck, 16 samples at tt, 0.108 to 3.19 mV (sample 5 over 3 mV); the model's offset row 3.36 mV in the same sample (CI on a fresh clone of c9d85c5; signoff/pending); chopping OTA1 stays the fallback |
 | R10 | CI time: six long runs. | One `mod` run a corner, 8 warm-up cycles; faults on short benches. | The measured time of each `mod` run (README). | met: the whole-modulator run 28.0 / 26.3 / 28.2 minutes at tt / slow / fast, alone on eight cores (CI on a fresh clone of adcbbc6, 2026-12-22 05:00; the whole CI 30 minutes), against the 40-minute budget; CI on two cores not timed on this circuit |
-| R11 | 1 Mohm across the IBIAS source lost 6% of the bias. | 10 Mohm across it in every bench. | benches/mod.sp, settle.sp, ota*.sp. | met (bench source) |
+| R11 | 1 Mohm across the IBIAS source took part of the bias (~6% at the plan's 0.6 V; the weak-inversion diode sits lower). | 10 Mohm across it in every bench. | benches/mod.sp, settle.sp, ota*.sp. | met (bench source) |
 | R12 | Area and wording. | ~0.08 mm^2 with decaps; "cos for I, -sin for Q". | The layout's bounding box once drawn. | partly: s1net drawn, 268 x 221 um (59,243 um^2); OTA1 drawn (amplifier 23,344 um^2, CMFB 1,528, reset 306, twice); the rest is not drawn |
 | C1 | Array B's reset to VREFN with right plates at vgcm steps the virtual grounds' common mode up by ~0.1 V (charge balance alternates A and B). | Array B's right plates take vgb = vgcm - vref/2 in phase 1, so B's common-mode charge step cancels; the stage-2 DAC resets its left plates to the references' midpoint and its right plates to vgcm, so it has no common-mode step and holds stage 2's grounds at vgcm. | `mod` bench: vg_shift_mv, the virtual grounds' common mode against vgcm at the end of the record (project row `vg_cm`). | met at the three locked corners on this circuit: vg_cm 10.1 / 1.11 / 18.2 mV at tt / slow / fast (CI on a fresh clone of adcbbc6, 2026-12-22 05:00); 15.3 mV at most at the crossed corners (mod_short, `make crossed` on 95156fb) |
 | C2 | The offset row leaves out steering-switch charge injection, which is not chopped. | The model's offset will take, for each sample, the mean differential charge per cycle of each integrator from the extracted s1net with ota1 clocked through all four LO states at zero input. | `s1_offset` bench: s1net (extracted) with both OTA1s and stage 2 as their load, clocked through the four LO states at zero input (IF at vcm, VREFP = VREFN = vcm), the mean differential charge a cycle of each integrator referred to the input, 16 mismatch samples; the model takes it later. | answered by the model bench: each die's dw1 (OTA1 offsets, steering injection, all the steering does not chop) from the clocked stage 1, the model's only stage-1 offset term (F9); offset 0.137 to 3.36 mV over 16 samples at tt (CI on a fresh clone of c9d85c5) |
