@@ -40,7 +40,7 @@ PL RSTN DI1 DI0 DQ1 DQ0`. vref is the differential DAC reference VREFP - VREFN. 
 |---|---|---|---|
 | VDD | supply | 1.2 V (1.08 to 1.32 V) | every block; decoupled on chip by an NMOS gate capacitor of about 20 pF (spice/decap.spice). Benches: through 1 ohm. |
 | VSS | ground | 0 V | every block; the substrate terminal of the rppd resistors |
-| INP, INN | analog in | VCM +- A/2 a side, A the differential peak: 0 dBFS (baseband amplitude vref) is A = 2 vref = 0.8 V, -6 dBFS is 0.2 V a side; the conversion's rows hold at -6 dBFS (input range, under the operating conditions) | array A of s1net, 3 x 300 fF a side, through bootstrapped NMOS switches: tracked in phase 1, held at P1D's fall (right plates open first, at P1's fall: bottom-plate sampling); in phase 2 only the open switches. Driven from a 500 ohm source a side, for which the tracking time constant is sized (at most 0.9 ns; 0.698 / 0.883 / 0.616 ns at tt / slow / fast on s1net's extraction, signoff/s1net.toml in CI's run on a fresh clone of commit adcbbc6). |
+| INP, INN | analog in | VCM +- A/2 a side, A the differential peak: 0 dBFS (baseband amplitude vref) is A = 2 vref = 0.8 V, -6 dBFS is 0.2 V a side; the conversion's rows are judged at -6 dBFS (input range, under the operating conditions) | array A of s1net, 3 x 300 fF a side, through bootstrapped NMOS switches: tracked in phase 1, held at P1D's fall (right plates open first, at P1's fall: bottom-plate sampling); in phase 2 only the open switches. Driven from a 500 ohm source a side, for which the tracking time constant is sized (at most 0.9 ns; 0.698 / 0.883 / 0.616 ns at tt / slow / fast on s1net's extraction, signoff/s1net.toml in CI's run on a fresh clone of commit adcbbc6). |
 | VREFP | analog in, reference | VCM + vref/2 (vref = 0.4 V) | PMOS reference switches of arrays A and B and of both stage-2 DACs (switched charge, up to about 3 x 300 fF x 0.4 V a phase in stage 1); both rppd threshold ladders (about 24 kohm each to VREFN) and both stage-2 midpoint dividers (20 kohm each to VREFN); a 12.2 pF cap_cmim (11 pF at bcs). Benches: through 10 ohm. |
 | VREFN | analog in, reference | VCM - vref/2 | NMOS reference switches of arrays A and B and of both stage-2 DACs; array B's reset in phase 1; the ladders and dividers above; a 12.2 pF cap_cmim. Benches: through 10 ohm. |
 | VCM | analog in | VDD/2 (0.6 V at 1.2 V) | the common-mode target of the four OTAs' switched-capacitor CMFB and of their reset; a 12.2 pF cap_cmim. Benches: through 10 ohm. |
@@ -95,13 +95,12 @@ every row is judged:
 | fast | ff | 1.32 | 85 | bcs | 0.66 | 0.4 |
 
 **Input range.** The conversion's rows are judged with a tone at -6 dBFS (A = 0.4 V differential peak). Towards 0
-dBFS the conversion degrades: the integrators swing further than at -6 dBFS and the tone's mirror rises. An input
-above full scale can drive both integrators to their rails and leave the loop in a large limit cycle that goes on
-after the input has returned within range: the loop has no integrator clamp and no overload detection, and only a
-reset (RSTN low, which shorts both integrators as at start-up) ends it. No bench of the project measures the
-largest stable input or the recovery from an overload, so neither has a figure here. Keep the input at or below -6
-dBFS, and reset the modulator after an overload. The IF switches' stress is judged at 0 dBFS (boot_stress) and not
-above.
+dBFS the conversion degrades (the integrators swing further than at -6 dBFS). An input above full scale can drive
+both integrators to their rails and leave the loop in a large limit cycle that goes on after the input has returned
+within range: the loop has no integrator clamp and no overload detection, and only a reset (RSTN low, which shorts
+both integrators as at start-up) ends it. No bench of the project measures the largest stable input or the recovery
+from an overload, so neither has a figure here. Keep the input at or below -6 dBFS, and reset the modulator after
+an overload. The IF switches' stress is judged at 0 dBFS (boot_stress) and not above.
 
 The crossed corners (ss -40 C 1.08 V bcs, ff 85 C 1.08 V wcs, ss 85 C 1.08 V, ff -40 C 1.32 V; sweeps/crossed.toml,
 `make crossed`, outside the sign-off) are reported in docs/crossed-corners.md.
