@@ -131,9 +131,11 @@ channel on the right):
 **Simulation time.** The whole-modulator run (8 + 256 cycles, one thread, gear with KLU and 0.01 fF from every
 node): 27.6 / 20.8 / 27.6 minutes at tt / slow / fast in the runs of this circuit's fixture (design notes, the whole
 modulator; other runs on the machine), within the plan's 40 minutes a corner. The model bench: 151 to 165 s a
-nominal run, 126 to 151 s a mismatch sample (over the 1.5 minutes that design review H1 budgets: signoff/pending). CI on a fresh clone of c9d85c5 took 43 minutes alone on eight
-cores, and on f442f13 36 minutes (rc 0: ota1.toml and s1net.toml SIGNOFF PASS, qmod.toml SIGNOFF OPEN with only
-the rows of signoff/pending failing, its three planted faults caught); it was not timed on two cores.
+nominal run, 126 to 151 s a mismatch sample (over the 1.5 minutes that design review H1 budgets: signoff/pending). CI on a fresh clone with an empty HOME, nothing else
+running: 43 minutes on eight cores for c9d85c5, 36 for f442f13 and 39 for 87023e6, against the 35 that design review
+H1 budgets (signoff/pending); 107 minutes on two cores (taskset -c 0,1) for 6e25e76, within the 120-minute limit.
+The runs of f442f13, 87023e6 and 6e25e76 ended with rc 0: ota1.toml and s1net.toml SIGNOFF PASS, qmod.toml
+SIGNOFF OPEN with only the rows of signoff/pending failing, its three planted faults caught.
 
 ## Commands
 
